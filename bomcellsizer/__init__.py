@@ -1,0 +1,1 @@
+"""bomcellsizer, the sizing tool of the current-mode ADC stage and its bias generator."""

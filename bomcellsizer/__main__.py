@@ -1,0 +1,5 @@
+import sys
+
+from bomcellsizer.cli import main
+
+sys.exit(main())

@@ -1,0 +1,251 @@
+"""Figures of the stage benches, computed from the tables that their decks write.
+
+signoff runs this module as the benches' post script (python3 -m bomcellsizer.figures BENCH)
+with SIGNOFF_DIR naming the run folder, and the project's runner does the same, so it uses the
+standard library alone.
+"""
+
+from __future__ import annotations
+
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+FULL_SCALE_A = 4e-6
+NEAR_OFFSET_A = 31.25e-9
+RESIDUE_INPUTS_A = tuple(k * FULL_SCALE_A / 16 for k in range(17)) + (
+    FULL_SCALE_A / 2 - NEAR_OFFSET_A, FULL_SCALE_A / 2 + NEAR_OFFSET_A)
+RESIDUE_FILE = "residue.txt"
+
+DECIDE_WINDOW_S = 3e-6
+DECIDE_FILES = {"up": "decide_up.txt", "down": "decide_down.txt"}
+
+# Inputs this close to the threshold (2 IIN = IREF) have no ideal bit.
+THRESHOLD_BAND_A = 1e-9
+# Inputs this close to a sweep point count as that point, far below the 31.25 nA spacing.
+POINT_MATCH_A = 1e-9
+# A step starts where the input leaves its first value by more than this.
+STEP_DETECT_A = 1e-12
+
+
+class FigureError(ValueError):
+    """Bench data from which a figure cannot be computed."""
+
+
+# Tables written by wrdata with wr_vecnames and wr_singlescale
+
+def read_table(path: str | Path) -> dict[str, list[float]]:
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise FigureError(f"{path}: cannot read ({error.strerror})") from error
+    lines = [line for line in lines if line.strip()]
+    if len(lines) < 2:
+        raise FigureError(f"{path}: no data rows")
+    names = [name.lower() for name in lines[0].split()]
+    if len(set(names)) != len(names):
+        raise FigureError(f"{path}: repeated column in header {lines[0].strip()!r}")
+    columns: dict[str, list[float]] = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise FigureError(f"{path}:{number}: {len(fields)} values for {len(names)} columns")
+        for name, field in zip(names, fields):
+            try:
+                value = float(field)
+            except ValueError:
+                raise FigureError(f"{path}:{number}: {field!r} is not a number") from None
+            if not math.isfinite(value):
+                raise FigureError(f"{path}:{number}: {name} is {field}")
+            columns[name].append(value)
+    return columns
+
+
+def column(table: dict[str, list[float]], name: str, source: str) -> list[float]:
+    if name not in table:
+        raise FigureError(f"{source}: no column {name}")
+    return table[name]
+
+
+def largest_magnitude(values: list[float]) -> int:
+    """Index of the value of greatest magnitude, the first of equals."""
+    if not values:
+        raise FigureError("no values to pick from")
+    best = 0
+    for index, value in enumerate(values):
+        if abs(value) > abs(values[best]):
+            best = index
+    return best
+
+
+# Residue bench
+
+@dataclass(frozen=True)
+class ResiduePoint:
+    nominal: float
+    iin: float
+    iref: float
+    iout: float
+    d: float
+    vdd: float
+    supply: float
+
+    @property
+    def decision(self) -> bool:
+        return self.d > self.vdd / 2
+
+    @property
+    def ideal_bit(self) -> bool | None:
+        excess = 2 * self.nominal - self.iref
+        if abs(excess) < THRESHOLD_BAND_A:
+            return None
+        return excess > 0
+
+    @property
+    def gain_error_pct(self) -> float:
+        return 100 * (2 * self.iin - self.decision * self.iref - self.iout) / self.iin
+
+
+def nominal_input(iin: float, source: str) -> float:
+    """The sweep point that a measured input belongs to."""
+    matches = [point for point in RESIDUE_INPUTS_A if abs(iin - point) < POINT_MATCH_A]
+    if not matches:
+        raise FigureError(f"{source}: IIN = {iin * 1e6:.6g} uA is no sweep point")
+    return matches[0]
+
+
+def residue_points(table: dict[str, list[float]], source: str) -> list[ResiduePoint]:
+    iin = column(table, "i(vin)", source)
+    iref = column(table, "i(vref)", source)
+    iout = column(table, "i(vout)", source)
+    d = column(table, "v(d)", source)
+    vdd = column(table, "v(vdd)", source)
+    vdd_current = column(table, "i(vdut)", source)
+    points = [ResiduePoint(nominal_input(values[0], source), *values[:5], -values[5])
+              for values in zip(iin, iref, iout, d, vdd, vdd_current)]
+    for expected in RESIDUE_INPUTS_A:
+        found = sum(point.nominal == expected for point in points)
+        if found != 1:
+            raise FigureError(f"{source}: IIN = {expected * 1e6:.6g} uA found {found} times")
+    return points
+
+
+def residue_figures(points: list[ResiduePoint]) -> dict[str, float]:
+    judged = [point for point in points if point.nominal > 0 and point.ideal_bit is not None]
+    errors = [point.gain_error_pct for point in judged]
+    signed = errors[largest_magnitude(errors)]
+    return {
+        "gain_error_pct": abs(signed),
+        "gain_error_signed_pct": signed,
+        "bit_errors": sum(point.decision != point.ideal_bit for point in judged),
+        "supply_ua": 1e6 * max(point.supply for point in points),
+    }
+
+
+def residue_from_folder(folder: str | Path) -> dict[str, float]:
+    path = Path(folder) / RESIDUE_FILE
+    return residue_figures(residue_points(read_table(path), str(path)))
+
+
+# Decide bench
+
+def step_start(current: list[float]) -> int:
+    """Index of the last sample before the input leaves its first value."""
+    for index, value in enumerate(current):
+        if abs(value - current[0]) > STEP_DETECT_A:
+            return index - 1
+    raise FigureError("the input never steps")
+
+
+def crossings(time: list[float], values: list[float], level: float) -> list[float]:
+    """Times at which values pass level, by linear interpolation."""
+    found = []
+    for index in range(1, len(values)):
+        before, after = values[index - 1] - level, values[index] - level
+        if (before > 0) != (after > 0):
+            fraction = before / (before - after)
+            found.append(time[index - 1] + fraction * (time[index] - time[index - 1]))
+    return found
+
+
+def value_at(time: list[float], values: list[float], when: float) -> float:
+    for index in range(1, len(time)):
+        if time[index] >= when:
+            span = time[index] - time[index - 1]
+            fraction = (when - time[index - 1]) / span if span > 0 else 1.0
+            return values[index - 1] + fraction * (values[index] - values[index - 1])
+    raise FigureError(f"the data end at {time[-1] * 1e6:.6g} us, before {when * 1e6:.6g} us")
+
+
+def decision_time(table: dict[str, list[float]], source: str) -> float:
+    """Last crossing of VDD/2 by D within the window after the step, in seconds from the step."""
+    time = column(table, "time", source)
+    iin = column(table, "i(vin)", source)
+    iref = column(table, "i(vref)", source)
+    d = column(table, "v(d)", source)
+    vdd = column(table, "v(vdd)", source)
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise FigureError(f"{source}: time does not increase")
+
+    start = step_start(iin)
+    begin, end = time[start], time[start] + DECIDE_WINDOW_S
+    threshold = value_at(time, vdd, end) / 2
+    excess = 2 * iin[-1] - iref[-1]
+    if abs(excess) < THRESHOLD_BAND_A:
+        raise FigureError(f"{source}: the final input has no ideal bit")
+    high = excess > 0
+
+    final = value_at(time, d, end)
+    if (final > threshold) != high:
+        raise FigureError(f"{source}: D ends {'low' if high else 'high'} at {final:.4g} V, "
+                          f"the ideal bit is {int(high)}")
+    inside = [index for index, when in enumerate(time) if begin <= when <= end]
+    window_time = [time[index] for index in inside] + [end]
+    window_d = [d[index] for index in inside] + [final]
+    found = crossings(window_time, window_d, threshold)
+    if not found:
+        raise FigureError(f"{source}: D does not cross VDD/2 after the step")
+    return found[-1] - begin
+
+
+def decide_from_folder(folder: str | Path) -> dict[str, float]:
+    figures = {}
+    for step, name in DECIDE_FILES.items():
+        path = Path(folder) / name
+        figures[f"decide_{step}_us"] = 1e6 * decision_time(read_table(path), str(path))
+    figures["decide_us"] = max(figures.values())
+    return figures
+
+
+BENCHES = {"residue": residue_from_folder, "decide": decide_from_folder}
+
+
+def format_figure(value: float) -> str:
+    if float(value).is_integer() and abs(value) < 1e6:
+        return str(int(value))
+    return f"{value:.6g}"
+
+
+def main(argv: list[str]) -> int:
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m bomcellsizer.figures {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[0]](folder)
+    except FigureError as error:
+        print(f"{argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {format_figure(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

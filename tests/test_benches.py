@@ -1,0 +1,106 @@
+"""The residue and decide decks, run through the project's runner on a behavioural stage."""
+
+from pathlib import Path
+
+import pytest
+
+from bomcellsizer import evaluate, spice
+
+pytestmark = pytest.mark.sim
+
+CASES = Path(__file__).resolve().parent / "cases"
+DEFAULTS = "offset=0 gain=2 delay=100n quiescent=5u"
+
+
+def stage(tmp_path: Path, **changes) -> Path:
+    """The behavioural stage with some of its defaults changed."""
+    values = dict(item.split("=") for item in DEFAULTS.split())
+    values.update({name: str(value) for name, value in changes.items()})
+    text = (CASES / "behavioural_stage.spice").read_text()
+    text = text.replace(DEFAULTS, " ".join(f"{name}={value}" for name, value in values.items()))
+    path = tmp_path / "stage.spice"
+    path.write_text(text)
+    return path
+
+
+def run(tmp_path, bench, corner="tt", **changes):
+    [(_, _, outcome)] = evaluate.evaluate("adc_stage", [bench], [corner], stage(tmp_path, **changes),
+                                          workers=1, runs=tmp_path / "runs")
+    return outcome
+
+
+def figures(tmp_path, bench, corner="tt", **changes):
+    outcome = run(tmp_path, bench, corner, **changes)
+    if isinstance(outcome, spice.SpiceError):
+        raise outcome
+    return outcome.figures
+
+
+def test_residue_of_a_clean_stage(tmp_path):
+    result = figures(tmp_path, "residue")
+    assert result["bit_errors"] == 0
+    assert result["gain_error_pct"] < 0.01
+    # 5 uA quiescent, half of IIN and the residue at full scale.
+    assert result["supply_ua"] == pytest.approx(5 + 2 + 4, rel=1e-3)
+
+
+def test_residue_gain_just_past_limit(tmp_path):
+    result = figures(tmp_path, "residue", gain=2 * (1 - 0.00401 / 2))
+    assert result["gain_error_pct"] == pytest.approx(0.401, abs=0.003)
+    assert result["gain_error_pct"] > 0.4
+
+
+def test_residue_supply_just_past_limit(tmp_path):
+    result = figures(tmp_path, "residue", quiescent="9.01u")
+    assert result["supply_ua"] == pytest.approx(15.01, rel=1e-4)
+
+
+def test_residue_planted_wrong_decision(tmp_path):
+    # The threshold moves up by 50 nA of IIN, past 2 uA + 31.25 nA and short of 2.25 uA.
+    result = figures(tmp_path, "residue", offset="100n")
+    assert result["bit_errors"] == 1
+
+
+def test_residue_runs_at_the_hot_corner(tmp_path):
+    result = figures(tmp_path, "residue", corner="ss_hot")
+    assert result["bit_errors"] == 0
+    assert result["gain_error_pct"] < 0.01
+
+
+def test_decide_of_a_clean_stage(tmp_path):
+    result = figures(tmp_path, "decide")
+    # D follows an RC of 100 ns, which crosses VDD/2 after 69 ns.
+    assert 0.06 < result["decide_us"] < 0.1
+
+
+def test_decide_just_past_limit(tmp_path):
+    result = figures(tmp_path, "decide", delay="1.45u")
+    assert 1.0 < result["decide_us"] < 1.03
+
+
+def test_decide_with_wrong_final_level_fails(tmp_path):
+    outcome = run(tmp_path, "decide", offset="1u")
+    assert isinstance(outcome, spice.SpiceError)
+    assert "D ends low" in str(outcome)
+
+
+def test_decide_that_never_decides_in_the_window_fails(tmp_path):
+    outcome = run(tmp_path, "decide", delay="10u")
+    assert isinstance(outcome, spice.SpiceError)
+
+
+def test_powerup_of_a_clean_stage(tmp_path):
+    result = figures(tmp_path, "powerup")
+    assert result["error_pct"] < 0.01
+
+
+def test_powerup_just_past_limit(tmp_path):
+    result = figures(tmp_path, "powerup", gain=2 * (1 - 0.00402 / 2))
+    assert 0.4 < result["error_pct"] < 0.41
+
+
+def test_powerup_with_wrong_decision_fails(tmp_path):
+    # The threshold moves below 1 uA of IIN, so D ends high and no figure is printed.
+    outcome = run(tmp_path, "powerup", offset="-3u")
+    assert isinstance(outcome, spice.SpiceError)
+    assert "error_pct" in str(outcome)

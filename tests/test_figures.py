@@ -1,0 +1,318 @@
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from bomcellsizer import figures
+from bomcellsizer.figures import FigureError
+
+ROOT = Path(__file__).resolve().parent.parent
+IREF = 4e-6
+VDD = 3.3
+RESIDUE_COLUMNS = ("v-sweep", "i(Vin)", "i(Vref)", "i(Vout)", "v(d)", "v(vdd)", "i(Vdut)")
+DECIDE_COLUMNS = ("time", "i(Vin)", "i(Vref)", "v(d)", "v(vdd)")
+
+
+def limit(row: str) -> float:
+    limits = tomllib.loads((ROOT / "signoff/adc_stage.limits.toml").read_text())
+    return next(spec["max"] for spec in limits["spec"] if spec["name"] == row)
+
+
+def write_table(path: Path, names, rows) -> Path:
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# Residue
+
+def ideal_row(iin, error_pct=0.0, supply=10e-6, decision=None):
+    """One sweep row of a stage whose gain error at this point is error_pct."""
+    bit = 2 * iin > IREF if decision is None else decision
+    iout = 2 * iin - bit * IREF - error_pct / 100 * iin
+    return (iin, iin, IREF, iout, VDD if bit else 0.0, VDD, -supply)
+
+
+def residue_rows(errors=None, supplies=None, decisions=None):
+    errors, supplies, decisions = errors or {}, supplies or {}, decisions or {}
+    rows = []
+    for iin in figures.RESIDUE_INPUTS_A:
+        key = round(iin * 1e9, 3)
+        rows.append(ideal_row(iin, errors.get(key, 0.0), supplies.get(key, 10e-6),
+                              decisions.get(key)))
+    return rows
+
+
+def residue(tmp_path, rows) -> dict:
+    write_table(tmp_path / "residue.txt", RESIDUE_COLUMNS, rows)
+    return figures.residue_from_folder(tmp_path)
+
+
+def test_ideal_stage_has_no_error(tmp_path):
+    result = residue(tmp_path, residue_rows())
+    assert result["gain_error_pct"] == pytest.approx(0, abs=1e-9)
+    assert result["bit_errors"] == 0
+    assert result["supply_ua"] == pytest.approx(10)
+
+
+def test_gain_error_just_past_limit(tmp_path):
+    result = residue(tmp_path, residue_rows(errors={250.0: 0.401}))
+    assert result["gain_error_pct"] == pytest.approx(0.401)
+    assert result["gain_error_pct"] > limit("gain_error")
+
+
+def test_gain_error_just_inside_limit(tmp_path):
+    result = residue(tmp_path, residue_rows(errors={250.0: 0.399}))
+    assert result["gain_error_pct"] < limit("gain_error")
+
+
+@pytest.mark.parametrize("first, second", [(0.3, -0.35), (-0.35, 0.3)])
+def test_gain_error_takes_worst_magnitude_in_either_order(tmp_path, first, second):
+    result = residue(tmp_path, residue_rows(errors={500.0: first, 3500.0: second}))
+    assert result["gain_error_pct"] == pytest.approx(0.35)
+    assert result["gain_error_signed_pct"] == pytest.approx(-0.35)
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.25), (0.25, 0.2)])
+def test_gain_error_counts_near_points(tmp_path, first, second):
+    result = residue(tmp_path, residue_rows(errors={1968.75: first, 2031.25: second}))
+    assert result["gain_error_signed_pct"] == pytest.approx(0.25)
+
+
+def test_gain_error_leaves_out_zero_and_threshold(tmp_path):
+    rows = residue_rows(errors={2000.0: 5.0})
+    rows[0] = (0.0, 0.0, IREF, 1e-9, 0.0, VDD, -10e-6)
+    result = residue(tmp_path, rows)
+    assert result["gain_error_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_zero_point_with_leakage_is_left_out(tmp_path):
+    rows = residue_rows()
+    rows[0] = (0.0, 4e-12, IREF, 5e-11, 0.0, VDD, -10e-6)
+    result = residue(tmp_path, rows)
+    assert result["gain_error_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_input_off_the_sweep_fails(tmp_path):
+    rows = residue_rows()
+    rows[3] = ideal_row(0.8e-6)
+    with pytest.raises(FigureError, match="is no sweep point"):
+        residue(tmp_path, rows)
+
+
+def test_supply_just_past_limit(tmp_path):
+    result = residue(tmp_path, residue_rows(supplies={4000.0: 15.01e-6}))
+    assert result["supply_ua"] == pytest.approx(15.01)
+    assert result["supply_ua"] > limit("supply")
+
+
+@pytest.mark.parametrize("first, second", [(14e-6, 14.5e-6), (14.5e-6, 14e-6)])
+def test_supply_takes_greatest_in_either_order(tmp_path, first, second):
+    result = residue(tmp_path, residue_rows(supplies={1750.0: first, 2250.0: second}))
+    assert result["supply_ua"] == pytest.approx(14.5)
+
+
+@pytest.mark.parametrize("k", [0, 8, 16])
+def test_supply_counts_zero_threshold_and_full_scale(tmp_path, k):
+    result = residue(tmp_path, residue_rows(supplies={k * 250.0: 16e-6}))
+    assert result["supply_ua"] == pytest.approx(16)
+
+
+def test_wrong_decision_is_one_bit_error(tmp_path):
+    result = residue(tmp_path, residue_rows(decisions={2031.25: False}))
+    assert result["bit_errors"] == 1
+    # IOUT follows the stage's own decision, so the gain figure stays clean.
+    assert result["gain_error_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_threshold_point_has_no_ideal_bit(tmp_path):
+    for decision in (False, True):
+        result = residue(tmp_path, residue_rows(decisions={2000.0: decision}))
+        assert result["bit_errors"] == 0
+
+
+def test_missing_point_fails(tmp_path):
+    rows = residue_rows()
+    del rows[5]
+    with pytest.raises(FigureError, match="found 0 times"):
+        residue(tmp_path, rows)
+
+
+def test_repeated_point_fails(tmp_path):
+    rows = residue_rows()
+    rows[17] = rows[16]
+    with pytest.raises(FigureError, match="found 2 times"):
+        residue(tmp_path, rows)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(FigureError, match="cannot read"):
+        figures.residue_from_folder(tmp_path)
+
+
+def test_missing_column_fails(tmp_path):
+    rows = [row[:-1] for row in residue_rows()]
+    write_table(tmp_path / "residue.txt", RESIDUE_COLUMNS[:-1], rows)
+    with pytest.raises(FigureError, match="no column i\\(vdut\\)"):
+        figures.residue_from_folder(tmp_path)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no data rows"),
+    ("v-sweep i(vin)\n", "no data rows"),
+    ("a b\n1.0 2.0 3.0\n", "3 values for 2 columns"),
+    ("a b\n1.0 abc\n", "not a number"),
+    ("a b\n1.0 nan\n", "b is nan"),
+    ("a a\n1.0 2.0\n", "repeated column"),
+])
+def test_garbled_table_fails(tmp_path, text, message):
+    (tmp_path / "table.txt").write_text(text)
+    with pytest.raises(FigureError, match=message):
+        figures.read_table(tmp_path / "table.txt")
+
+
+@pytest.mark.parametrize("values, index", [([1.0, -3.0, 2.0], 1), ([2.0, -3.0, 1.0], 1),
+                                           ([-3.0, 1.0, 3.0], 0), ([3.0, 1.0, -3.0], 0)])
+def test_largest_magnitude(values, index):
+    assert figures.largest_magnitude(values) == index
+
+
+def test_largest_magnitude_of_nothing_fails():
+    with pytest.raises(FigureError):
+        figures.largest_magnitude([])
+
+
+# Decide
+
+STEP_AT = 100e-9
+
+
+def decide_rows(final_iin, d_of_time, start_iin, stop=3.2e-6, step=5e-9):
+    rows = []
+    count = int(round(stop / step))
+    for index in range(count + 1):
+        time = index * step
+        if time <= STEP_AT:
+            iin = start_iin
+        elif time >= STEP_AT + 10e-9:
+            iin = final_iin
+        else:
+            iin = start_iin + (final_iin - start_iin) * (time - STEP_AT) / 10e-9
+        rows.append((time, iin, IREF, d_of_time(time), VDD))
+    return rows
+
+
+def edge(at, rising=True):
+    """D switching linearly within 10 ns, centred on at."""
+    def level(time):
+        fraction = min(max((time - at) / 10e-9 + 0.5, 0.0), 1.0)
+        return VDD * (fraction if rising else 1 - fraction)
+    return level
+
+
+UP = 2e-6 + 7.8125e-9
+DOWN = 2e-6 - 7.8125e-9
+
+
+def decide(tmp_path, up_d, down_d, stop=3.2e-6):
+    write_table(tmp_path / "decide_up.txt", DECIDE_COLUMNS, decide_rows(UP, up_d, 0.0, stop))
+    write_table(tmp_path / "decide_down.txt", DECIDE_COLUMNS,
+                decide_rows(DOWN, down_d, 4e-6, stop))
+    return figures.decide_from_folder(tmp_path)
+
+
+def test_decide_measures_from_the_step(tmp_path):
+    result = decide(tmp_path, edge(STEP_AT + 0.3e-6), edge(STEP_AT + 0.5e-6, rising=False))
+    assert result["decide_up_us"] == pytest.approx(0.3, abs=1e-3)
+    assert result["decide_down_us"] == pytest.approx(0.5, abs=1e-3)
+    assert result["decide_us"] == pytest.approx(0.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("up, down", [(0.2e-6, 0.6e-6), (0.6e-6, 0.2e-6)])
+def test_decide_takes_worst_step_in_either_order(tmp_path, up, down):
+    result = decide(tmp_path, edge(STEP_AT + up), edge(STEP_AT + down, rising=False))
+    assert result["decide_us"] == pytest.approx(0.6, abs=1e-3)
+
+
+def test_decide_just_past_limit(tmp_path):
+    result = decide(tmp_path, edge(STEP_AT + 1.001e-6), edge(STEP_AT + 0.2e-6, rising=False))
+    assert result["decide_us"] == pytest.approx(1.001, abs=1e-4)
+    limits = tomllib.loads((ROOT / "signoff/adc_stage.limits.toml").read_text())
+    assert result["decide_us"] > next(s["max"] for s in limits["spec"] if s["name"] == "decision")
+
+
+def test_ringing_d_reports_last_crossing(tmp_path):
+    def ringing(time):
+        if time < STEP_AT + 0.1e-6:
+            return 0.0
+        if time < STEP_AT + 0.4e-6:
+            return VDD
+        if time < STEP_AT + 0.8e-6:
+            return 0.2
+        return edge(STEP_AT + 0.9e-6)(time)
+    result = decide(tmp_path, ringing, edge(STEP_AT + 0.2e-6, rising=False))
+    assert result["decide_up_us"] == pytest.approx(0.9, abs=1e-3)
+
+
+def test_wrong_final_level_fails(tmp_path):
+    with pytest.raises(FigureError, match="D ends low"):
+        decide(tmp_path, lambda time: 0.0, edge(STEP_AT + 0.3e-6, rising=False))
+    with pytest.raises(FigureError, match="D ends high"):
+        decide(tmp_path, edge(STEP_AT + 0.3e-6), edge(STEP_AT + 0.3e-6))
+
+
+def test_late_flip_back_fails(tmp_path):
+    def back(time):
+        return edge(STEP_AT + 0.2e-6)(time) if time < STEP_AT + 2.9e-6 else 0.0
+    with pytest.raises(FigureError, match="D ends low"):
+        decide(tmp_path, back, edge(STEP_AT + 0.2e-6, rising=False))
+
+
+def test_d_that_never_crosses_fails(tmp_path):
+    with pytest.raises(FigureError, match="does not cross"):
+        decide(tmp_path, lambda time: VDD, edge(STEP_AT + 0.2e-6, rising=False))
+
+
+def test_short_window_fails(tmp_path):
+    with pytest.raises(FigureError, match="data end"):
+        decide(tmp_path, edge(STEP_AT + 0.3e-6), edge(STEP_AT + 0.3e-6, rising=False),
+               stop=2e-6)
+
+
+def test_input_without_step_fails(tmp_path):
+    write_table(tmp_path / "decide_up.txt", DECIDE_COLUMNS,
+                decide_rows(0.0, edge(STEP_AT), 0.0))
+    with pytest.raises(FigureError, match="never steps"):
+        figures.decision_time(figures.read_table(tmp_path / "decide_up.txt"), "decide_up.txt")
+
+
+def test_missing_decide_file_fails(tmp_path):
+    write_table(tmp_path / "decide_up.txt", DECIDE_COLUMNS,
+                decide_rows(UP, edge(STEP_AT + 0.3e-6), 0.0))
+    with pytest.raises(FigureError, match="cannot read"):
+        figures.decide_from_folder(tmp_path)
+
+
+# The post script
+
+def test_post_prints_figures(tmp_path, monkeypatch, capsys):
+    residue(tmp_path, residue_rows(errors={1000.0: 0.25}))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert figures.main(["residue"]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert "gain_error_pct = 0.25" in printed
+    assert "bit_errors = 0" in printed
+
+
+def test_post_fails_without_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert figures.main(["decide"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "cannot read" in captured.err
+
+
+def test_post_needs_its_folder(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert figures.main(["residue"]) == 2
+    assert figures.main(["settle"]) == 2
