@@ -1,0 +1,39 @@
+# bomcellsizer
+
+bomcellsizer sizes and signs off the 1-bit stage of a continuous-time current-mode algorithmic ADC on IHP SG13G2, with the 3.3 V devices sg13_hv_nmos and sg13_hv_pmos. The stage, adc_stage, doubles its input current, compares it with the reference and subtracts the reference when the bit is high, so eight abutted stages make an 8-bit converter. Full scale is 4 uA at 3.3 V. A beta-multiplier reference, bias_gen, will feed the reference current to eight stages.
+
+| port | meaning |
+|---|---|
+| IIN | input current, 0 to 4 uA, into the stage |
+| IREF | reference current, 4 uA, into the stage |
+| IOUT | residue 2 IIN - D IREF, out of the stage into the next one |
+| D | the bit, high when 2 IIN > IREF |
+| VDD, VSS | supply, 3.0 V to 3.3 V |
+
+The netlist and the layout are both generated from designs/adc_stage/sizing.toml. The benches in benches/ are plain ngspice decks that the tool's runner and the sign-off share.
+
+## Sign-off
+
+The project needs `signoff`, which judges the built block against the locked specification in signoff/adc_stage.limits.toml:
+
+    signoff run signoff/adc_stage.toml
+
+Only a run whose last line is SIGNOFF PASS is signed off. Items not met yet are listed in signoff/pending.
+
+## Commands
+
+The two set-up commands are `make size`, which comes with the optimiser, and `make test`. Each does all its own set-up on a fresh machine that has the kit, ngspice and signoff.
+
+| command | does |
+|---|---|
+| `make size` | sizes adc_stage once the optimiser is written, and until then says so and fails |
+| `make test` | installs requirements.txt, builds the netlist and runs the tests |
+| `make layout` | draws build/gds/adc_stage.gds with KLayout and the kit's PCells |
+| `make lef` | draws the layout and writes build/lef/adc_stage.lef with Magic |
+| `make bench` | runs the residue, decide and power-up benches at the five corners on the schematic, one run a core or `JOBS=N` at a time, and writes runs/adc_stage_bench.md |
+
+.ci/run builds the netlist, the layout and the LEF, runs `make test`, runs `signoff run signoff/adc_stage.toml` and prints signoff/pending.
+
+## Status
+
+The first sizing in designs/adc_stage/sizing.toml is a hand sizing, explained in designs/adc_stage/sizing-notes.md. runs/adc_stage_bench.md holds its figures on the schematic and runs/adc_stage_bench_extracted.md those after extraction. signoff/pending lists what is not met or not built, each with its reason.
