@@ -1,12 +1,12 @@
 # adc_stage first sizing
 
-This is a hand sizing, written before the optimiser exists. Its numbers come from the hand arithmetic below and from ngspice operating points of the generated netlist. The figures that verification needs are in runs/adc_stage-bench.md, which `make bench` writes.
+This is a hand sizing, written before the optimiser exists. Its numbers come from the hand arithmetic below and from one-off ngspice runs of the generated netlist, which are not kept in runs/. The figures that verification needs are in runs/adc_stage_bench.md, which `make bench` writes.
 
 ## Topology
 
 The stage is the scaled turnaround of the architecture's supply table, not the residue-at-turnaround variant it names as the starting point. Both were simulated on the schematic at tt.
 
-| variant | what was seen |
+| variant | what one-off runs on the schematic at tt showed |
 |---|---|
 | residue at the turnaround | The turnaround pMOS carries the residue, so its current and the A2 loop gain fall to almost nothing just above the threshold (IIN = 2.03 uA gives 16 nA). A ramp of IIN from 1.9 to 2.5 uA left the turnaround node in a limit cycle between 0.2 and 1.2 V. |
 | scaled turnaround | The turnaround carries a IIN, which is zero only at IIN = 0. The subtraction is an nMOS copy of IREF whose drain sits at VX in both states, so every signal mirror pair has both drains at VX and no pMOS reference mirror is needed. |
@@ -23,7 +23,7 @@ The A1 op-amp has a pMOS input pair, because G1 must go down to about 0.6 V at I
 
 ## Supply budget at ff_cold
 
-Design currents per branch at IIN = 4 uA, from the unit ratios. The total is the one the ngspice operating point at ff_cold gave (14.05 uA, against 14.01 uA at tt).
+Design currents per branch at IIN = 4 uA, from the unit ratios. The residue bench measured 14.05 uA at ff_cold and 14.01 uA at tt (runs/adc_stage_bench.md).
 
 | branch | current (uA) |
 |---|---|
@@ -39,11 +39,11 @@ Design currents per branch at IIN = 4 uA, from the unit ratios. The total is the
 | comparator first inverter | 0.25 |
 | sum | 14.0 |
 
-Just below the threshold (IIN = 1.97 uA) the output carries 3.94 uA and the dump follower 4 uA, and the stage draws 12.7 uA. At IIN = 0 the dump follower still carries IREF and the stage draws about 7.6 uA. The margin to the 15 uA row is about 1 uA, so every further branch (a class-AB output stage, a keep-alive current) has to be paid for by a smaller a or c.
+Just below the threshold (IIN = 1.97 uA) the output carries 3.94 uA and the dump follower 4 uA, so the signal terms add to about 8.9 uA, below the full-scale 11 uA. The margin to the 15 uA row is about 1 uA, so every further branch (a class-AB output stage, a keep-alive current) has to be paid for by a smaller a or c.
 
 ## Matching at 0.25 uA
 
-The units are 1 x 10 um for both types. At IIN = 0.25 uA the input units carry 31 nA each and run at gm/ID = 15.3 /V (tt, weak inversion), and the turnaround units carry 62 nA at gm/ID = 8.5 /V. With the kit's mismatch coefficients (7 and 4.5 mV um, 0.5 and 0.4 % um):
+The units are 1 x 10 um for both types. At IIN = 0.25 uA the input units carry 31 nA each and the turnaround units 62 nA. A one-off operating point at tt gave gm/ID = 15.3 /V for the input units (weak inversion) and 8.5 /V for the turnaround units. With the kit's mismatch coefficients (7 and 4.5 mV um, 0.5 and 0.4 % um):
 
 | quantity | nMOS unit | pMOS unit |
 |---|---|---|
@@ -56,6 +56,14 @@ The doubling path's ratio sigma is 2.28 %. The figure is 200 times the ratio err
 
 ## Where the rows conflict
 
-The first sizing keeps the gate lines small (about 0.1 pF on G1 and G2) so that 0.5 to 0.75 uA op-amp tails slew them within the 1 us decision row. With the matched area of the previous section the gate lines would carry 5 pF or more and the same tails would need 10 us or more. The first sizing therefore gives up mc_gain_error and mc_decision_errors, which stay pending, and meets gain_error, decision_errors, supply and decision on the schematic. Closing the gap needs op-amp outputs that slew faster than their tail current allows (class AB), paid for inside the 1 uA of supply margin, and is left to the optimiser's issue.
+The first sizing keeps the gate lines small so that op-amp tails of 0.5 to 0.75 uA slew them within the 1 us decision row. With the matched area of the previous section the gate lines would carry some 50 times the gate capacitance, and the same tails would need tens of microseconds. The first sizing therefore gives up mc_gain_error and mc_decision_errors, which stay pending. Closing the gap needs op-amp outputs that slew faster than their tail current allows (class AB), paid for inside the 1 uA of supply margin, and is left to the optimiser's issue.
 
-The comparator signal at the decision bench's points is c times 15.6 nA, about 2 nA. The decision time is set mostly by A2 settling the turnaround line after a step from IIN = 0, where G2 starts at VDD.
+On the schematic the first sizing meets gain_error, decision_errors, supply and decision at all five corners (runs/adc_stage_bench.md, from `make bench`). The worst figures are 0.062 % gain error at ss_hot, 14.05 uA at ff_cold and 0.81 us at ss_hot.
+
+## After extraction
+
+The full `signoff run signoff/adc_stage.toml` on the extracted stage gave a decision time of 2.29 to 2.53 us, against 0.62 to 0.81 us on the schematic. A one-off run of the decide bench on the extracted stage at tt, with the inner nodes probed, showed two causes. D is driven by the starved second inverter, whose 0.25 uA now charges the wiring to the D pin, and D took 1.5 us to rise after the comparator had flipped. G2 slews at about a third of its schematic rate, which at 0.75 uA of tail current means about 0.27 pF more on the line, and A2 rings on the down step. A chain of two plain inverters after the starved one was tried on a freshly extracted layout. The decision then ended at the wrong level at tt and ff_cold, so after extraction the threshold lies more than the decide bench's 7.8 nA from 2 uA.
+
+Uncapped residue runs on the extracted stage (runs/adc_stage_bench_extracted.md) show the same drift. The gain error rises from 0.03 to 0.06 % to about 0.2 %, about 8 nA at the near points, and the power-up row reads 0.15 to 0.20 % against 0.001 %. The layout's source rails are strings along each row, not trees, so the mirror sources sit at different potentials. The tree rails and common-centroid arrays of the architecture's layout section are the next step, before any further sizing.
+
+The extracted residue sweep is also slow. Each point needs gmin stepping, runs take minutes and some corners do not converge, so signoff cuts each residue run at 24 s and the residue rows stay pending. The Newton failures were traced as far as this. They are worse with the Träff followers and better with the start-up device, they do not depend on the Miller networks, and ngspice's solver options did not cure them.
