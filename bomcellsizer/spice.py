@@ -170,7 +170,7 @@ def run_many(jobs: list[Job], workers: int | None = None) -> list[Result | Spice
     """Runs jobs on a pool of one worker a core. A failed run comes back as its SpiceError."""
     if not jobs:
         return []
-    workers = min(workers or os.cpu_count() or 1, len(jobs))
+    workers = min(workers or len(os.sched_getaffinity(0)), len(jobs))
     if workers == 1:
         return [_outcome(job) for job in jobs]
     with ProcessPoolExecutor(max_workers=workers) as pool:
