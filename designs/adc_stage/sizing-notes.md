@@ -66,4 +66,4 @@ The full `signoff run signoff/adc_stage.toml` on the extracted stage gave a deci
 
 Uncapped residue runs on the extracted stage (runs/adc_stage_bench_extracted.md) show the same drift. The gain error rises from 0.03 to 0.06 % to about 0.2 %, about 8 nA at the near points, and the power-up row reads 0.15 to 0.20 % against 0.001 %. The layout's source rails are strings along each row, not trees, so the mirror sources sit at different potentials. The tree rails and common-centroid arrays of the architecture's layout section are the next step, before any further sizing.
 
-The extracted residue sweep is also slow. Each point needs gmin stepping, runs take minutes and some corners do not converge, so signoff cuts each residue run at 24 s and the residue rows stay pending. The Newton failures were traced as far as this. They are worse with the Träff followers and better with the start-up device, they do not depend on the Miller networks, and ngspice's solver options did not cure them.
+The extracted residue sweep is also slow. Each point needs gmin stepping, runs take minutes and some corners do not converge, so signoff cuts each residue run at 24 s and the residue rows stay pending. The Newton failures were traced as far as this. They are worse with the Träff followers and better with the start-up device, they do not depend on the Miller networks, and ngspice's solver options did not cure them. Two changes to the deck were tried on the extracted stage and not kept. A clamp from IREF to VDD changed which two corners converged. Three sweeps from fresh operating points, none of which crosses the decision, failed at a different point at each of three corners.
