@@ -21,6 +21,7 @@ Xdut iin iref iout d vdd 0 adc_stage
 Ehold iout 0 xdut.vx 0 1
 
 .control
+set num_threads=1
 * At zero input Newton, gmin and source stepping found no operating point, so a step may
 * start from 50 us of transient from rest instead, as in the residue bench.
 optran 1 1 1 100n 50u 0

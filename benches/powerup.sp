@@ -23,6 +23,7 @@ Vout iout iout_hold dc 0
 Ehold iout_hold 0 xdut.vx 0 1
 
 .control
+set num_threads=1
 tran 10n 60u 0 20n uic
 meas tran iout_end find i(Vout) at=59u
 meas tran d_end find v(d) at=59u

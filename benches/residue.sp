@@ -1,10 +1,9 @@
 residue: adc_stage DC residue transfer, decisions and supply current
 
-* Every point must be a DC solution. Some points need several hundred Newton iterations, so
-* the limits are raised. The control section turns off ngspice's fallback to a transient
-* operating point, whose points disagreed with converged ones, so a point that does not converge
-* fails the run.
-.options itl1=1000 itl2=1000
+* The sweep is three DC runs, none of which crosses the decision, each from its own operating
+* point. On the extracted stage the step across the decision failed in every continuation
+* method ngspice has, while each side converged from a fresh operating point.
+.options klu
 
 * IIN comes as from a previous stage, through 100 fF and a clamp to VDD.
 * xti=0 eg=0 keep the clamp's leakage at 1 pA up to 125 C, where the default diode leaks milliamperes.
@@ -13,15 +12,16 @@ residue: adc_stage DC residue transfer, decisions and supply current
 * supply
 Vdut vdd 0 {vdd}
 
-* stimulus, k/16 of 4 uA for k = 16..0, 2 uA +/- 31.25 nA, and 2 uA
-* The sweep starts at full scale, where every branch is biased. It takes 2 uA last, where the
-* comparator sits at its trip point, so that no other point starts from that solution.
+* stimulus, IIN by point index
+* 0 to 8, D high: 4 uA down to 2.03125 uA
+* 9 to 15, D low: 1.5 uA down to 0
+* 16 to 18, D low: 1.75 uA up to 2 uA, where the comparator sits at its trip point
 Vpoint point 0 dc 0
 Bin 0 iin_src i = pwl(v(point),
 + 0, 4u, 1, 3.75u, 2, 3.5u, 3, 3.25u, 4, 3u,
-+ 5, 2.75u, 6, 2.5u, 7, 2.25u, 8, 2.03125u, 9, 1.96875u,
-+ 10, 1.75u, 11, 1.5u, 12, 1.25u, 13, 1u, 14, 0.75u,
-+ 15, 0.5u, 16, 0.25u, 17, 0u, 18, 2u)
++ 5, 2.75u, 6, 2.5u, 7, 2.25u, 8, 2.03125u,
++ 9, 1.5u, 10, 1.25u, 11, 1u, 12, 0.75u, 13, 0.5u, 14, 0.25u, 15, 0u,
++ 16, 1.75u, 17, 1.96875u, 18, 2u)
 Vin iin_src iin dc 0
 Cin iin 0 100f
 Dclamp iin vdd dclamp
@@ -37,11 +37,20 @@ Vout iout iout_hold dc 0
 Ehold iout_hold 0 xdut.vx 0 1
 
 .control
+set num_threads=1
+* A point that does not converge fails the run, with no fallback to a transient operating point.
 optran 1 1 1 0 1u 0
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-dc Vpoint 0 18 1
-wrdata residue.txt i(Vin) i(Vref) i(Vout) v(d) v(vdd) i(Vdut)
+
+dc Vpoint 0 8 1
+wrdata residue_high.txt i(Vin) i(Vref) i(Vout) v(d) v(vdd) i(Vdut)
+
+dc Vpoint 9 15 1
+wrdata residue_low.txt i(Vin) i(Vref) i(Vout) v(d) v(vdd) i(Vdut)
+
+dc Vpoint 16 18 1
+wrdata residue_near.txt i(Vin) i(Vref) i(Vout) v(d) v(vdd) i(Vdut)
 .endc
 .end

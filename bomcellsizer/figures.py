@@ -17,7 +17,8 @@ FULL_SCALE_A = 4e-6
 NEAR_OFFSET_A = 31.25e-9
 RESIDUE_INPUTS_A = tuple(k * FULL_SCALE_A / 16 for k in range(17)) + (
     FULL_SCALE_A / 2 - NEAR_OFFSET_A, FULL_SCALE_A / 2 + NEAR_OFFSET_A)
-RESIDUE_FILE = "residue.txt"
+# Pieces of the sweep, none of which crosses the decision
+RESIDUE_FILES = ("residue_high.txt", "residue_low.txt", "residue_near.txt")
 
 DECIDE_WINDOW_S = 3e-6
 DECIDE_FILES = {"up": "decide_up.txt", "down": "decide_down.txt"}
@@ -145,9 +146,22 @@ def residue_figures(points: list[ResiduePoint]) -> dict[str, float]:
     }
 
 
+def joined_tables(paths: list[Path]) -> dict[str, list[float]]:
+    """Tables of one sweep written in pieces, read as one; every piece has the same columns."""
+    joined: dict[str, list[float]] = {}
+    for path in paths:
+        table = read_table(path)
+        if joined and list(table) != list(joined):
+            raise FigureError(f"{path}: columns {' '.join(table)} differ from {' '.join(joined)}")
+        for name, values in table.items():
+            joined.setdefault(name, []).extend(values)
+    return joined
+
+
 def residue_from_folder(folder: str | Path) -> dict[str, float]:
-    path = Path(folder) / RESIDUE_FILE
-    return residue_figures(residue_points(read_table(path), str(path)))
+    paths = [Path(folder) / name for name in RESIDUE_FILES]
+    source = ", ".join(str(path) for path in paths)
+    return residue_figures(residue_points(joined_tables(paths), source))
 
 
 # Decide bench

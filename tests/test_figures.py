@@ -43,8 +43,24 @@ def residue_rows(errors=None, supplies=None, decisions=None):
     return rows
 
 
+NEAR_INPUTS_NA = (1750.0, 1968.75, 2000.0)
+
+
+def pieces(rows) -> dict[str, list]:
+    """The rows split as the deck's three DC runs split them."""
+    near = [row for row in rows if round(row[1] * 1e9, 3) in NEAR_INPUTS_NA]
+    high = [row for row in rows if row[1] > 2.01e-6]
+    low = [row for row in rows if row not in near and row not in high]
+    return dict(zip(figures.RESIDUE_FILES, (high, low, near)))
+
+
+def write_pieces(tmp_path, split) -> None:
+    for name, rows in split.items():
+        write_table(tmp_path / name, RESIDUE_COLUMNS, rows)
+
+
 def residue(tmp_path, rows) -> dict:
-    write_table(tmp_path / "residue.txt", RESIDUE_COLUMNS, rows)
+    write_pieces(tmp_path, pieces(rows))
     return figures.residue_from_folder(tmp_path)
 
 
@@ -151,9 +167,70 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_missing_column_fails(tmp_path):
-    rows = [row[:-1] for row in residue_rows()]
-    write_table(tmp_path / "residue.txt", RESIDUE_COLUMNS[:-1], rows)
+    for name, piece in pieces(residue_rows()).items():
+        write_table(tmp_path / name, RESIDUE_COLUMNS[:-1], [row[:-1] for row in piece])
     with pytest.raises(FigureError, match="no column i\\(vdut\\)"):
+        figures.residue_from_folder(tmp_path)
+
+
+# Sweep in three pieces
+
+def test_pieces_read_as_one_sweep(tmp_path):
+    split = pieces(residue_rows(errors={250.0: -0.3, 1968.75: 0.2}, supplies={4000.0: 14.2e-6}))
+    assert [len(rows) for rows in split.values()] == [9, 7, 3]
+    write_pieces(tmp_path, split)
+    result = figures.residue_from_folder(tmp_path)
+    assert result["gain_error_signed_pct"] == pytest.approx(-0.3)
+    assert result["supply_ua"] == pytest.approx(14.2)
+    assert result["bit_errors"] == 0
+
+
+@pytest.mark.parametrize("first, second", [(0.3, -0.35), (-0.35, 0.3)])
+def test_worst_point_found_in_either_piece(tmp_path, first, second):
+    result = residue(tmp_path, residue_rows(errors={3000.0: first, 1000.0: second}))
+    assert result["gain_error_signed_pct"] == pytest.approx(-0.35)
+
+
+@pytest.mark.parametrize("name", figures.RESIDUE_FILES)
+def test_missing_piece_fails(tmp_path, name):
+    write_pieces(tmp_path, pieces(residue_rows()))
+    (tmp_path / name).unlink()
+    with pytest.raises(FigureError, match="cannot read"):
+        figures.residue_from_folder(tmp_path)
+
+
+def test_point_repeated_across_pieces_fails(tmp_path):
+    split = pieces(residue_rows())
+    split["residue_low.txt"].append(split["residue_near.txt"][0])
+    write_pieces(tmp_path, split)
+    with pytest.raises(FigureError, match="found 2 times"):
+        figures.residue_from_folder(tmp_path)
+
+
+def test_garbled_line_in_a_piece_fails(tmp_path):
+    write_pieces(tmp_path, pieces(residue_rows()))
+    path = tmp_path / "residue_near.txt"
+    lines = path.read_text().splitlines()
+    lines[2] = lines[2][: len(lines[2]) // 2]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(FigureError, match="values for 7 columns"):
+        figures.residue_from_folder(tmp_path)
+
+
+def test_empty_piece_fails(tmp_path):
+    split = pieces(residue_rows())
+    split["residue_high.txt"] = []
+    write_pieces(tmp_path, split)
+    with pytest.raises(FigureError, match="no data rows"):
+        figures.residue_from_folder(tmp_path)
+
+
+def test_pieces_with_other_columns_fail(tmp_path):
+    split = pieces(residue_rows())
+    write_pieces(tmp_path, split)
+    shuffled = (RESIDUE_COLUMNS[0], RESIDUE_COLUMNS[2], RESIDUE_COLUMNS[1], *RESIDUE_COLUMNS[3:])
+    write_table(tmp_path / "residue_low.txt", shuffled, split["residue_low.txt"])
+    with pytest.raises(FigureError, match="differ from"):
         figures.residue_from_folder(tmp_path)
 
 

@@ -1,3 +1,7 @@
+import re
+import tomllib
+from pathlib import Path
+
 import pytest
 
 from bomcellsizer import spice
@@ -185,3 +189,28 @@ def test_rerun_starts_from_an_empty_folder(tmp_path):
     (folder / "residue.txt").write_text("stale")
     spice.run(Job(folder, deck()))
     assert not (folder / "residue.txt").exists()
+
+
+# One thread a run in every deck and in signoff
+
+ROOT = Path(__file__).resolve().parent.parent
+CONTROL = re.compile(r"^\.control\b(.*?)^\.endc\b", re.MULTILINE | re.DOTALL | re.IGNORECASE)
+
+
+@pytest.mark.parametrize("path", sorted((ROOT / "benches").glob("*.sp")), ids=lambda path: path.name)
+def test_every_control_block_sets_one_thread(path):
+    blocks = CONTROL.findall(path.read_text())
+    assert blocks, f"{path.name} has no control block"
+    for block in blocks:
+        assert "set num_threads=1" in [line.strip() for line in block.splitlines()]
+
+
+def test_signoff_runs_set_one_thread():
+    config = tomllib.loads((ROOT / "signoff/adc_stage.toml").read_text())
+    assert "set num_threads=1" in config["spice"]["init"]
+
+
+def test_control_block_pattern_finds_a_block_without_the_line():
+    blocks = CONTROL.findall(deck())
+    assert len(blocks) == 1
+    assert "set num_threads=1" not in blocks[0]
