@@ -818,18 +818,17 @@ def _draw_ring(canvas: Canvas, plan: Plan, region: Region) -> None:
     tap = region.tap
     left, right = plan.ring_left, plan.ring_right
     strips = [row.strip_y for row in region.rows] + [region.top - tap.width]
+
+    # Cover each piece with Metal1 edge to edge, because the piece's own Metal1 stops short of its ends.
     for y in strips:
         canvas.place(_pcell(canvas.layout, tap.cell, {"w": _um(right - left), "l": _um(tap.width)}), left, y)
+        canvas.box(METAL1, left, y, right, y + tap.width)
     for lower, upper in zip(strips, strips[1:]):
         side = _pcell(canvas.layout, tap.cell, {"w": _um(tap.width), "l": _um(upper - lower - tap.width)})
         for x in (left, right - tap.width):
             canvas.place(side, x, lower + tap.width)
+            canvas.box(METAL1, x, lower + tap.width, x + tap.width, upper)
 
-    # Cover the whole ring with Metal1, because each piece's own Metal1 stops short of its ends.
-    for y in strips:
-        canvas.box(METAL1, left, y, right, y + tap.width)
-    for x in (left, right - tap.width):
-        canvas.box(METAL1, x, region.bottom, x + tap.width, region.top)
     if tap.well:
         canvas.box(NWELL, left - WELL_OVER_TAP, region.bottom - WELL_OVER_TAP,
                    right + WELL_OVER_TAP, region.top + WELL_OVER_TAP)
