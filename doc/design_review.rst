@@ -1,0 +1,168 @@
+Design review table
+===================
+
+Each finding of the architecture's design review, each case of the second review of the plan and each finding on the stage as built, with what covers it in the project now. The failing case and the fix of DR1 to DR15 are those of the architecture's design review. Where the part that will cover a finding is not built yet, the row names that part and its row in signoff/pending.
+
+A finding is high when its failing case breaks a binding specification row or hides a failure, medium when it makes a bench or the optimiser give a wrong or useless answer without hiding a miss, and low when it costs only run time.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 13 30 7 25 25
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - DR1
+     - Matching budget wrong by two orders of magnitude
+     - The 3-sigma row is 200 times the ratio error, so the ratio sigma must be 0.13 %, and the worst point is 0.25 uA (gm/ID about 6 to 13). A 2/10 um nMOS gives 1.5 % there. The plan's "tens of um2" units would give a 3-sigma gain error of several percent.
+     - high
+     - Matching section rewritten. The threshold term falls only with L and grows as 1/sqrt(I). About 2,000 to 4,000 um2 per matched device, stacked long devices, 12,000 to 25,000 um2 of gate, 15 to 70 pF on op-amp outputs. Feasibility of all rows together is shown by analysis in the first sizing.
+     - designs/adc_stage/sizing-notes.md, section "Matching at 0.25 uA", the Pelgrom arithmetic from gm/ID at 0.25 uA. The 40-run comparison with ngspice comes with the gm/ID tables and equations (plan:tool:equations) and the Monte Carlo row (adc_stage:spec:mc_gain_error), both pending.
+   * - DR2
+     - A passive pMOS diode turnaround can neither match nor settle
+     - The diode's drain sits near VDD - VGS while the input device sits at VX, giving about 1.25 % gain error at 1/16 of full scale. On a step from 4 uA to 0 nothing drives its gate, the current decays as 1/t, and IOUT is still 25 nA after 4 us.
+     - high
+     - The turnaround is an active mirror (A2, as in the thesis Figure 1.11) or a cascode, so every pair of mirror drains sits at VX.
+     - The stage has the active mirror A2. The residue bench at k = 1 runs at all five corners in runs/adc_stage_bench.md. The settle bench's step from 4 uA to 0 is not written yet (adc_stage:spec:settling).
+   * - DR3
+     - Settling and decision with large gates
+     - The gates that matching needs take 3 to 70 pF. A 0.6 uA op-amp tail slews them in 5 to 50 us, and the comparator cannot flip until the turnaround has settled to 0.39 %.
+     - high
+     - Op-amp outputs must slew (class AB, which costs no static supply), and the loops must be compensated. Matching, settling, decision and supply are treated as one coupled trade for the optimiser.
+     - The decide bench at all five corners in runs/adc_stage_bench.md, and designs/adc_stage/sizing-notes.md, section "Where the rows conflict". The settle and loop benches are not written yet (adc_stage:spec:settling, adc_stage:spec:phase_margin).
+   * - DR4
+     - Supply arithmetic wrong, branches missing, wrong corner
+     - The example added to 13.8 uA, not 14.8. It left out the VX replica, and a self-biased inverter draws 1.76 to 1.8 times more at ff_cold (0.37 to 0.64 uA, 1.15 to 2.03 uA in two simulations). The scaled turnaround then lands near 15.3 to 16.3 uA at ff_cold.
+     - high
+     - Every VDD branch is listed. The budget is made at ff_cold. The comparator inverter and the replica are starved by IREF copies. The residue-at-turnaround topology (7 uA of signal terms) is the starting point.
+     - designs/adc_stage/sizing-notes.md, section "Supply budget at ff_cold", and the residue bench's supply_ua at ff_cold in runs/adc_stage_bench.md.
+   * - DR5
+     - The supply sweep misses its worst points
+     - The sweep stopped at 3.75 uA and skipped 2 uA, where the output leg peaks and where the first inverter sits at its trip point, reading about 0.7 uA low.
+     - high
+     - The residue bench covers k = 0 to 16, including 0, 2 uA and 4 uA, for the supply figure.
+     - benches/residue.sp sweeps k = 0 to 16 and the two near points. tests/test_figures.py: test_supply_counts_zero_threshold_and_full_scale, test_supply_takes_greatest_in_either_order, test_missing_point_fails.
+   * - DR6
+     - Monte Carlo rows judged at tt only
+     - signoff runs a row with samples and no corners at the typical corner alone. A design at 0.7 % at tt and 0.85 % at ff_cold would pass.
+     - high
+     - mc_gain_error and both mc_iref rows name all five corners in the lock.
+     - The locked limits name all five corners for mc_gain_error and both mc_iref rows. signoff's report lists the samples at each corner.
+   * - DR7
+     - The gain figure hides or is swamped by wrong decisions
+     - With D taken from the stage, a sample that decides 0 at 2.03125 uA outputs 4.0625 uA and reports 0 % error. The comparator offset under mismatch is about 15 nA, equal to the resolution, and was never checked.
+     - high
+     - The residue bench prints bit_errors. decision_errors (0, binding) and mc_decision_errors (0 in every sample, stretch) are added to the lock.
+     - bomcellsizer/figures.py computes bit_errors apart from the gain figure. tests/test_figures.py: test_wrong_decision_is_one_bit_error. tests/test_benches.py: test_residue_planted_wrong_decision, on a behavioural stage whose comparator decides wrongly at one point.
+   * - DR8
+     - The decision figure took D's first crossing
+     - On the step from 4 uA to 2 uA - 7.8 nA, an undershoot of 0.4 % flips D early during ringing, and the early crossing was recorded. A weak comparator or the quarter-width fault could pass.
+     - high
+     - decide_us is the last crossing in a 3 us window, and a run whose D ends at the wrong level voids the figure.
+     - tests/test_figures.py: test_ringing_d_reports_last_crossing, test_wrong_final_level_fails, test_late_flip_back_fails, test_d_that_never_crosses_fails.
+   * - DR9
+     - The settling target came from the end of the window
+     - A slow tail that is still moving at the window's end defines its own final value and reports fast settling.
+     - high
+     - Each step's final value is solved first as a DC point of the same circuit.
+     - The settle bench is not written yet (adc_stage:spec:settling). Its final value must be a DC point of the same circuit.
+   * - DR10
+     - An ideal input source pushed IIN above VDD
+     - On a step from zero, A1's output starts at the rail and the ideal source charges the input node by volts past VDD while A1 recovers, which no real stage can do.
+     - medium
+     - IIN is driven through a clamp to VDD with 100 fF. Steps from zero stay in, because a zero residue is a normal input.
+     - Every stage bench drives IIN through 100 fF and a clamp to VDD whose saturation current does not scale with temperature. The settle bench, which prints the peak, is not written yet (adc_stage:spec:settling).
+   * - DR11
+     - The best-corner fault had no failing outcome
+     - Under the patch, verification found a failing corner, added it, and the study went on to the end of its trials with no exit code or message. If verification used the same reduction, the patch blinded it too.
+     - high
+     - Verification checks every row at every corner directly and never calls the scoring reduction. The fault command runs one verification with no retry and exits non-zero naming the corner and row.
+     - Comes with the optimiser (plan:tool:optimiser, plan:fault:best_corner).
+   * - DR12
+     - A Monte Carlo miss never reached the optimiser
+     - Verification fed back only failing corners, so a design that failed only the Monte Carlo was proposed again and again.
+     - medium
+     - A Monte Carlo miss tightens the scored mismatch constraint by the ratio of measured to estimated error. The Pelgrom estimate is scored at the smallest bench current.
+     - Comes with the optimiser (plan:tool:optimiser).
+   * - DR13
+     - The reference's +/-10 % rows cannot be met by a plain beta multiplier
+     - At res_bcs rppd lifts the current by 11 % to 23 % with everything else ideal, and temperature moves an rppd design by -21 % and +30 % from -40 to 125 C. rsil cancels the drift but spreads by 14 %.
+     - high
+     - bias_gen starts with this analysis, makes three recorded attempts with different references, and keeps the best figure. Rows left unmet are marked out of reach with the three records.
+     - Comes with bias_gen (plan:bias_gen).
+   * - DR14
+     - The distortion bench was too long for CI
+     - Five periods at 10 kHz are 500 us of transient at every corner.
+     - low
+     - 100 kHz, two periods to settle and four measured.
+     - The distortion bench is not written yet (adc_stage:spec:hd2).
+   * - DR15
+     - The high-supply corner exceeded the devices' rating
+     - ff_cold and the fast bias corners ran at 3.6 V, but the kit's process specification (sections 2.4 and 2.5) rates sg13_hv devices at VGS of 3.3 V at most, for L of at least 0.6 um (nMOS) and 0.5 um (pMOS). Every inverter and switch would see 3.6 V. Found while reading the kit's documents after the review.
+     - high
+     - The supply range is 3.0 V to 3.3 V, and the sizing bounds start at the rated lengths.
+     - The locked corners stop at 3.3 V. bomcellsizer/design.py bounds L at 0.6 um (nMOS) and 0.5 um (pMOS). tests/test_design.py: test_length_just_past_each_limit_fails, test_rated_lengths_are_the_kit_notes.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 13 30 7 25 25
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - 1
+     - The stage can power up dead
+     - VDD ramps up with every node at 0 V, and the stage can rest with its reference mirror carrying no current.
+     - high
+     - The start-up device MNSU conducts from IREF into G3 while G3 is a threshold below the IREF node.
+     - benches/powerup.sp ramps VDD with every node at 0 V and then ramps IREF in, at every corner (row powerup of signoff/adc_stage.toml). The same transient also starts without MNSU, because the A3 Miller capacitor couples the IREF node's rise into G3, so the bench alone does not prove the DC start-up path.
+   * - 2
+     - Steps to a small non-zero input recover too slowly
+     - On the schematic at tt, after a step from 4 uA to 15.6 nA IOUT is still 48 nA from its final value 5 us later, and after a step from 0 the input node charges at 15.6 nA into 100 fF.
+     - high
+     - None yet, because the settle bench that must show the miss against its limits is not written.
+     - The settle bench must add both steps with the 8 nA and 4 us limits. Listed in the reason of adc_stage:spec:settling.
+   * - 3
+     - bias_gen start-up tested only on a fast ramp
+     - A reference that stays at zero current on a slow VDD ramp, or after it is held at zero current with VDD already up, passes a start-up bench that has only the fast ramp.
+     - high
+     - None yet, because bias_gen is not built.
+     - Its start-up bench must add a 10 ms ramp and a release from a forced zero-current state at full VDD, at every corner and temperature. Listed in the reason of plan:bias_gen.
+   * - 4
+     - Loop bench at one input current
+     - The mirror devices' gm moves with IIN, so a loop measured at one input current can pass while it rings at another.
+     - high
+     - None yet, because the loop bench is not written.
+     - The loop bench must run over IIN from 0.25 to 4 uA on both sides of the threshold and report the worst over loops and inputs. Listed in the reasons of adc_stage:spec:loop_gain and adc_stage:spec:phase_margin.
+
+Findings of the stage as built
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 13 30 7 25 25
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - R8
+     - The residue sweep's restart at the decision crossing fails on the extracted netlist
+     - On the extracted stage at tt (ngspice 45), points 0 to 8 of the residue sweep converge from the previous point. The point where D flips (2.03125 to 1.96875 uA) fails from the previous point, and the restart from zero fails in dynamic gmin, true gmin and source stepping. Uncapped runs converged at two corners of five after 327 and 655 s (runs/adc_stage_bench_extracted.md), and in CI every capped residue run was cut off, so gain_error, decision_errors, supply and both Monte Carlo rows had no figure.
+     - high
+     - benches/residue.sp is three DC runs that never cross the decision (4 uA down to 2.03125 uA with D high, 1.5 uA down to 0 with D low, 1.75 uA up to 2 uA with D low), each from its own operating point, with .options klu. bomcellsizer/figures.py reads the three tables as one sweep.
+     - tests/test_figures.py (the split tables read as one sweep, and a missing piece, a repeated point and a garbled line each fail) and the signoff run's report.json with a figure for every residue run at every corner and sample.
