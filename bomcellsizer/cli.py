@@ -7,7 +7,7 @@ import shlex
 import sys
 from pathlib import Path
 
-from bomcellsizer import design, evaluate, spice
+from bomcellsizer import design, evaluate, figures, railshift, spice
 
 
 def netlist_command(args: argparse.Namespace) -> int:
@@ -76,6 +76,26 @@ def bench_command(args: argparse.Namespace) -> int:
     return 0
 
 
+def railshift_command(args: argparse.Namespace) -> int:
+    command = args.command or shlex.join(["bomcellsizer", *args.argv])
+    try:
+        comparison = railshift.compare(args.extracted, args.corner, args.runs)
+        text = railshift.record(comparison, command, args.extracted, args.corner)
+    except (railshift.RailError, evaluate.ConfigError, spice.SpiceError, design.SizingError,
+            figures.FigureError) as error:
+        print(f"bomcellsizer: {error}", file=sys.stderr)
+        return 1
+    print(text, end="")
+    if args.record:
+        Path(args.record).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.record).write_text(text)
+    if not comparison.agrees:
+        print(f"bomcellsizer: the hand figure is {comparison.ratio:.3g} times the simulated shift",
+              file=sys.stderr)
+        return 1
+    return 0
+
+
 def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="bomcellsizer")
     commands = top.add_subparsers(dest="command_name", required=True)
@@ -96,6 +116,16 @@ def parser() -> argparse.ArgumentParser:
     bench.add_argument("--record", help="also write the tables to this Markdown file")
     bench.add_argument("--command", help="the command named in the record, default this one")
     bench.set_defaults(run=bench_command)
+
+    shift = commands.add_parser(
+        "railshift", help="compare a hand figure of the gain-error shift after extraction with the "
+                          "residue bench")
+    shift.add_argument("--extracted", type=Path, default=Path("build/extracted/adc_stage.spice"))
+    shift.add_argument("--corner", default="tt")
+    shift.add_argument("--runs", type=Path, default=Path("build/runs_railshift"))
+    shift.add_argument("--record", help="also write the comparison to this Markdown file")
+    shift.add_argument("--command", help="the command named in the record, default this one")
+    shift.set_defaults(run=railshift_command)
     return top
 
 

@@ -31,9 +31,10 @@ The two set-up commands are `make size`, which comes with the optimiser, and `ma
 | `make layout` | draws build/gds/adc_stage.gds with KLayout and the kit's PCells |
 | `make lef` | draws the layout and writes build/lef/adc_stage.lef with Magic |
 | `make bench` | runs the residue, decide and power-up benches at the five corners on the schematic, one run a core or `JOBS=N` at a time, and writes runs/adc_stage_bench.md |
+| `python3 -m bomcellsizer railshift --record runs/adc_stage_gain_hand.md` | compares a hand figure of the gain-error shift that the extracted supply wiring causes at IIN = 0.25 uA with the residue bench, after `signoff extract signoff/adc_stage.toml` |
 
 .ci/run builds the netlist, the layout and the LEF, runs `make test`, runs `signoff run signoff/adc_stage.toml` and prints signoff/pending.
 
 ## Status
 
-The first sizing in designs/adc_stage/sizing.toml is a hand sizing, explained in designs/adc_stage/sizing-notes.md. runs/adc_stage_bench.md holds its figures on the schematic and runs/adc_stage_bench_extracted.md those after extraction. signoff/pending lists what is not met or not built, each with its reason.
+The first sizing in designs/adc_stage/sizing.toml is a hand sizing, explained in designs/adc_stage/sizing-notes.md. runs/adc_stage_bench.md holds its figures on the schematic and runs/adc_stage_bench_extracted.md those after extraction. runs/adc_stage_gain_hand.md compares the gain-error shift after extraction with a hand figure from the supply rails' resistance. signoff/pending lists what is not met or not built, each with its reason.

@@ -64,6 +64,6 @@ On the schematic the first sizing meets gain_error, decision_errors, supply and 
 
 The full `signoff run signoff/adc_stage.toml` on the extracted stage gave a decision time of 2.29 to 2.53 us, against 0.62 to 0.81 us on the schematic. A one-off run of the decide bench on the extracted stage at tt, with the inner nodes probed, showed two causes. D is driven by the starved second inverter, whose 0.25 uA now charges the wiring to the D pin, and D took 1.5 us to rise after the comparator had flipped. G2 slews at about a third of its schematic rate, which at 0.75 uA of tail current means about 0.27 pF more on the line, and A2 rings on the down step. A chain of two plain inverters after the starved one was tried on a freshly extracted layout. The decision then ended at the wrong level at tt and ff_cold, so after extraction the threshold lies more than the decide bench's 7.8 nA from 2 uA.
 
-Uncapped residue runs on the extracted stage (runs/adc_stage_bench_extracted.md) show the same drift. The gain error rises from 0.03 to 0.06 % to about 0.2 %, about 8 nA at the near points, and the power-up row reads 0.15 to 0.20 % against 0.001 %. The layout's source rails are strings along each row, not trees, so the mirror sources sit at different potentials. The tree rails and common-centroid arrays of the architecture's layout section are the next step, before any further sizing.
+Uncapped residue runs on the extracted stage (runs/adc_stage_bench_extracted.md) show the same drift. The gain error rises from 0.03 to 0.06 % to about 0.2 %, about 8 nA at the near points, and the power-up row reads 0.15 to 0.20 % against 0.001 %. The layout's source rails are strings along each row, not trees, so the mirror sources sit at different potentials. At IIN = 0.25 uA a hand figure from the extracted VSS and VDD networks, with the schematic's currents and gm/ID, accounts for the shift within a few per cent, and most of it comes from the MNTA sources sitting higher on VSS than the MNIN sources (runs/adc_stage_gain_hand.md). The tree rails and common-centroid arrays of the architecture's layout section are the next step, before any further sizing.
 
 The extracted residue sweep is also slow. Each point needs gmin stepping, runs take minutes and some corners do not converge, so signoff cuts each residue run at 24 s and the residue rows stay pending. The Newton failures were traced as far as this. They are worse with the Träff followers and better with the start-up device, they do not depend on the Miller networks, and ngspice's solver options did not cure them. Two changes to the deck were tried on the extracted stage and not kept. A clamp from IREF to VDD changed which two corners converged. Three sweeps from fresh operating points, none of which crosses the decision, failed at a different point at each of three corners.
