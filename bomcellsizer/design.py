@@ -209,6 +209,7 @@ def stage_circuit(sizing: dict) -> Circuit:
 
     n_unit = _size(sizing, "unit.nmos", "nmos")
     p_unit = _size(sizing, "unit.pmos", "pmos")
+    p_output_unit = _size(sizing, "unit.pmos_output", "pmos")
     n_input = _count(sizing, "mirror.input_units")
     p_turn = _count(sizing, "mirror.turnaround_units")
     n_turn = _ratio_count(n_input, a, "stage.a")
@@ -227,7 +228,7 @@ def stage_circuit(sizing: dict) -> Circuit:
 
     # turnaround, held at VX by A2, with the doubled output and the comparator copy
     build.add("MPTA", "pmos", "T", "G2", "VDD", p_unit, "mirror_p_out", p_turn)
-    build.add("MPOU", "pmos", "IOUT", "G2", "VDD", p_unit, "mirror_p_out", p_out)
+    build.add("MPOU", "pmos", "IOUT", "G2", "VDD", p_output_unit, "mirror_p_out", p_out)
     build.add("MPCM", "pmos", "CMP", "G2", "VDD", p_unit, "mirror_p_out", p_compare)
     _opamp(build, sizing, "A2", "T", "VX", "G2", "nmos")
     _compensation(build, sizing, "A2", "G2", "T")

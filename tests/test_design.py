@@ -136,6 +136,47 @@ def test_length_at_each_limit_passes(sizing, kind, key, length):
     stage_circuit(sizing)
 
 
+def mpou_names(circuit):
+    return {device.name for device in circuit.devices if device.name.split("_")[0] == "MPOU"}
+
+
+def test_output_unit_reaches_mpou_alone(sizing):
+    clean = stage_circuit(sizing)
+    sizing["unit"]["pmos_output"] = {"w": 2.2, "l": 8.0}
+    wide = stage_circuit(sizing)
+
+    assert [device.name for device in wide.devices] == [device.name for device in clean.devices]
+    changed = {after.name for before, after in zip(clean.devices, wide.devices) if before != after}
+    assert changed == mpou_names(clean) != set()
+    for device in wide.devices:
+        if device.name in changed:
+            assert (device.w, device.l) == (2.2, 8.0)
+
+
+@pytest.mark.parametrize("name, value", [
+    ("w", 0.29), ("w", 1.005), ("l", 0.49), ("l", 10.01), ("l", 2.005)])
+def test_output_unit_just_past_each_bound_fails(sizing, name, value):
+    sizing["unit"]["pmos_output"][name] = value
+    with pytest.raises(SizingError, match=f"key unit.pmos_output.{name} = "):
+        stage_circuit(sizing)
+
+
+@pytest.mark.parametrize("name, value", [("w", 0.3), ("l", 0.5), ("l", 10.0)])
+def test_output_unit_at_each_bound_passes(sizing, name, value):
+    sizing["unit"]["pmos_output"][name] = value
+    circuit = stage_circuit(sizing)
+    assert {getattr(device, name) for device in circuit.devices if device.name in mpou_names(circuit)} == {value}
+
+
+def test_output_unit_missing_or_garbled_fails(sizing):
+    sizing["unit"]["pmos_output"]["w"] = "2.2"
+    with pytest.raises(SizingError, match="unit.pmos_output.w must be a number"):
+        stage_circuit(sizing)
+    del sizing["unit"]["pmos_output"]
+    with pytest.raises(SizingError, match="missing key unit.pmos_output.w"):
+        stage_circuit(sizing)
+
+
 def test_width_just_below_minimum_fails(sizing):
     sizing["switch"]["w"] = 0.29
     with pytest.raises(SizingError, match="switch.w"):

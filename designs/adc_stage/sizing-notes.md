@@ -43,7 +43,7 @@ Just below the threshold (IIN = 1.97 uA) the output carries 3.94 uA and the dump
 
 ## Matching at 0.25 uA
 
-The units are 1 x 10 um for both types. At IIN = 0.25 uA the input units carry 31 nA each and the turnaround units 62 nA. A one-off operating point at tt gave gm/ID = 15.3 /V for the input units (weak inversion) and 8.5 /V for the turnaround units. With the kit's mismatch coefficients (7 and 4.5 mV um, 0.5 and 0.4 % um):
+The units are 1 x 10 um for both types. The output copy MPOU has its own unit entry, [unit.pmos_output], of the same size as the turnaround's. At IIN = 0.25 uA the input units carry 31 nA each and the turnaround units 62 nA. A one-off operating point at tt gave gm/ID = 15.3 /V for the input units (weak inversion) and 8.5 /V for the turnaround units. With the kit's mismatch coefficients (7 and 4.5 mV um, 0.5 and 0.4 % um):
 
 | quantity | nMOS unit | pMOS unit |
 |---|---|---|
