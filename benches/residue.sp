@@ -3,7 +3,11 @@ residue: adc_stage DC residue transfer, decisions and supply current
 * The sweep is three DC runs, none of which crosses the decision, each from its own operating
 * point. On the extracted stage the step across the decision failed in every continuation
 * method ngspice has, while each side converged from a fresh operating point.
-.options klu
+* rshunt puts 1e13 ohm from every node to ground, at most 0.33 pA a node. Without it the
+* operating point failed in 36 of 200 extracted mismatch samples, all of which converged once
+* the source and drain junctions were taken out, so the junction and internal model nodes need
+* a path to ground.
+.options klu rshunt=1e13
 
 * IIN comes as from a previous stage, through 100 fF and a clamp to VDD.
 * xti=0 eg=0 keep the clamp's leakage at 1 pA up to 125 C, where the default diode leaks milliamperes.
