@@ -7,7 +7,7 @@ import shlex
 import sys
 from pathlib import Path
 
-from bomcellsizer import design, evaluate, figures, railshift, spice
+from bomcellsizer import design, evaluate, figures, montecarlo, railshift, spice
 
 
 def netlist_command(args: argparse.Namespace) -> int:
@@ -96,6 +96,21 @@ def railshift_command(args: argparse.Namespace) -> int:
     return 0
 
 
+def montecarlo_command(args: argparse.Namespace) -> int:
+    command = shlex.join(["bomcellsizer", *args.argv])
+    try:
+        corners = montecarlo.read_corners(args.folder, args.figure, args.count)
+    except (montecarlo.MonteCarloError, spice.SpiceError) as error:
+        print(f"bomcellsizer: {error}", file=sys.stderr)
+        return 1
+    text = montecarlo.record(corners, command, args.folder, args.figure, args.count)
+    print(text, end="")
+    if args.record:
+        Path(args.record).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.record).write_text(text)
+    return 0
+
+
 def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="bomcellsizer")
     commands = top.add_subparsers(dest="command_name", required=True)
@@ -126,6 +141,15 @@ def parser() -> argparse.ArgumentParser:
     shift.add_argument("--record", help="also write the comparison to this Markdown file")
     shift.add_argument("--command", help="the command named in the record, default this one")
     shift.set_defaults(run=railshift_command)
+
+    sampled = commands.add_parser(
+        "montecarlo", help="mean and sigma of a figure at each corner over the mismatch samples "
+                           "that converged")
+    sampled.add_argument("folder", type=Path, help="a bench folder of CORNER_sample_N folders")
+    sampled.add_argument("--figure", required=True, help="the figure of post.log to take")
+    sampled.add_argument("--count", help="also count the samples where this figure is above 0")
+    sampled.add_argument("--record", help="also write the table to this Markdown file")
+    sampled.set_defaults(run=montecarlo_command)
     return top
 
 

@@ -32,6 +32,7 @@ The two set-up commands are `make size`, which comes with the optimiser, and `ma
 | `make lef` | draws the layout and writes build/lef/adc_stage.lef with Magic |
 | `make bench` | runs the residue, decide and power-up benches at the five corners on the schematic, one run a core or `JOBS=N` at a time, and writes runs/adc_stage_bench.md |
 | `python3 -m bomcellsizer railshift --record runs/adc_stage_gain_hand.md` | compares a hand figure of the gain-error shift that the extracted supply wiring causes at IIN = 0.25 uA with the residue bench, after `signoff extract signoff/adc_stage.toml` |
+| `python3 -m bomcellsizer montecarlo build/signoff/adc_stage/spec/residue --figure gain_error_signed_pct --count bit_errors` | gives the mean, sigma and 3 sigma bounds of a figure at each corner over the mismatch samples of a signoff run that converged, and names the samples that failed |
 
 .ci/run builds the netlist, the layout and the LEF, runs `make test`, runs `signoff run signoff/adc_stage.toml` and prints signoff/pending.
 
