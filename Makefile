@@ -24,7 +24,7 @@ bench: build/netlist/adc_stage.spice
 
 test:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
-	$(MAKE) netlist
+	$(MAKE) netlist layout
 	$(PYTHON) -m pytest; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "make test: pytest collected no tests" >&2; fi; \
 	exit $$status
