@@ -162,7 +162,7 @@ Findings of the stage as built
      - test or run that covers it
    * - R8
      - The residue sweep's restart at the decision crossing fails on the extracted netlist
-     - On the extracted stage at tt (ngspice 45), points 0 to 8 of the residue sweep converge from the previous point. The point where D flips (2.03125 to 1.96875 uA) fails from the previous point, and the restart from zero fails in dynamic gmin, true gmin and source stepping. Uncapped runs converged at two corners of five after 327 and 655 s (runs/adc_stage_bench_extracted.md), and in CI every capped residue run was cut off, so gain_error, decision_errors, supply and both Monte Carlo rows had no figure.
+     - On the extracted stage at tt (ngspice 45), points 0 to 8 of the residue sweep converge from the previous point. The point where D flips (2.03125 to 1.96875 uA) fails from the previous point, and the restart from zero fails in dynamic gmin, true gmin and source stepping. Uncapped runs converged at two corners of five after 327 and 655 s (runs/adc_stage_bench_extracted.md at f933dd4), and in CI every capped residue run was cut off, so gain_error, decision_errors, supply and both Monte Carlo rows had no figure.
      - high
-     - benches/residue.sp is three DC runs that never cross the decision (4 uA down to 2.03125 uA with D high, 1.5 uA down to 0 with D low, 1.75 uA up to 2 uA with D low), each from its own operating point, with .options klu. bomcellsizer/figures.py reads the three tables as one sweep.
-     - tests/test_figures.py (the split tables read as one sweep, and a missing piece, a repeated point and a garbled line each fail) and the signoff run's report.json with a figure for every residue run at every corner and sample.
+     - benches/residue.sp is three DC runs that never cross the decision (4 uA down to 2.03125 uA with D high, 1.5 uA down to 0 with D low, 1.75 uA up to 2 uA with D low), each from its own operating point, with .options klu and a 1e13 ohm shunt at every node. bomcellsizer/figures.py reads the three tables as one sweep. About one mismatch sample in ten still finds no operating point (17 and 19 of 200 in two signoff runs), which stays open under the Monte Carlo rows.
+     - tests/test_figures.py (the split tables read as one sweep, and a missing piece, a repeated point and a garbled line each fail) runs/adc_stage_residue_split.md (the split against the full sweep on the schematic at five corners, and the solver changes tried on the failing samples), and the signoff run's report.json, with figures for the five nominal residue runs and for 181 to 183 of the 200 samples.
