@@ -31,4 +31,16 @@ In the signoff run of 2cf54c0, 36 of the 200 mismatch samples found no operating
 | a clamp from IREF to VDD | 9 |
 | the clamp and a .nodeset of the bias lines | 6 |
 
-Some samples fail at points far from the decision (1.9 uA for ff_cold sample 12), so the trouble is not only the comparator's trip region. The project's runner, whose deck differs from signoff's only in the model libraries it loads, also fails the nominal ff_cold run, which signoff's deck solves. The stage's DC solution is fragile wherever the reference and input mirrors start from zero current. The repair of the stage's small-signal and zero-current behaviour (a defined operating point at IIN = 0 and a keep-alive current) is the next step, and the deck is not tuned further against the solver.
+The failing samples were then rerun with parts of the extracted wiring merged into single nodes, which no deck may do and which was done only to find the cause.
+
+| extracted netlist changed by | samples of the 17 still failing |
+|---|---|
+| every resistor merged | 0 |
+| the VDD and VSS resistors merged, signal wiring kept | 0 |
+| the signal resistors merged, VDD and VSS kept | 9 |
+| the VSS resistors merged | 2 |
+| the VDD resistors merged | 2 |
+| the 38 resistors above 1 Mohm taken out and the 7 below 1 ohm merged | 3 |
+| the source and drain junctions taken out | 4 |
+
+The supply rails' resistor networks cause the failures. They are physical (they make most of the extracted gain-error shift, runs/adc_stage_gain_hand.md), so no deck may take them out. The 38 resistors above 1 Mohm and the seven below 1 ohm account for most but not all of it, and runs/adc_stage_extraction.md traces them to the kit's tap diffusion, which Magic gives no resistance, and to the node reduction of `signoff extract`. Some samples fail at points far from the decision (1.9 uA for ff_cold sample 12), so the trouble is not the comparator's trip region. The project's runner, whose deck differs from signoff's only in the model libraries it loads, also fails the nominal ff_cold run, which signoff's deck solves. The tree-connected source rails of the architecture's layout section (plan:layout:tree_rails) change these networks and are the next step against it.

@@ -66,4 +66,4 @@ The full `signoff run signoff/adc_stage.toml` on the extracted stage gave a deci
 
 Uncapped residue runs on the extracted stage (runs/adc_stage_bench_extracted.md) show the same drift. The gain error rises from 0.03 to 0.06 % to about 0.2 %, about 8 nA at the near points, and the power-up row reads 0.15 to 0.20 % against 0.001 %. The layout's source rails are strings along each row, not trees, so the mirror sources sit at different potentials. At IIN = 0.25 uA a hand figure from the extracted VSS and VDD networks, with the schematic's currents and gm/ID, accounts for the shift within a few per cent, and most of it comes from the MNTA sources sitting higher on VSS than the MNIN sources (runs/adc_stage_gain_hand.md). The tree rails and common-centroid arrays of the architecture's layout section are the next step, before any further sizing.
 
-The extracted residue sweep used to be slow. Each point needed gmin stepping, runs took minutes and some corners did not converge, because the step across the decision failed and the restart from zero failed too. benches/residue.sp now solves the sweep as three DC runs that never cross the decision, with KLU and a 1e13 ohm shunt at every node, and every nominal corner converges in a few seconds (runs/adc_stage_residue_split.md). About one mismatch sample in ten still finds no operating point, most of them at ff_cold. Those samples converge once the source and drain junctions are taken out of the netlist, and during the failed iterations the IREF node climbs past 10 V, so the solver is lost while the reference mirror carries no current. The stage has no defined operating point at zero current on its own, which is the same weakness as the floating input node at IIN = 0, and the fix belongs to the stage, not to the deck.
+The extracted residue sweep used to be slow. Each point needed gmin stepping, runs took minutes and some corners did not converge, because the step across the decision failed and the restart from zero failed too. benches/residue.sp now solves the sweep as three DC runs that never cross the decision, with KLU and a 1e13 ohm shunt at every node, and every nominal corner converges in a few seconds (runs/adc_stage_residue_split.md). About one mismatch sample in ten still finds no operating point, most of them at ff_cold. All of them converge once the VDD and VSS resistor networks of the extraction are merged into single nodes, while merging the signal wiring alone clears only half, so the rail networks make the solve fragile (runs/adc_stage_residue_split.md). The rails are physical and stay in the netlist. The tree-connected source rails of the architecture's layout section change those networks and are the next layout step.
