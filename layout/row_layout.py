@@ -46,12 +46,23 @@ IMPLANT_OVER_GATE = 300
 CHANNEL_GAP = 600
 GUARD_ROOM = 3000
 RING_ROOM = 2000
-SPINE_ROOM = 1500
+SPINE_ROOM = 300
 REGION_GAP = 2500
 WELL_OVER_TAP = 240
 EDGE_MARGIN = 1000
 EDGE_INSET = 200
 PIN_LENGTH = 600
+
+# Supply, in nm
+RAIL_WIDTH = 3000
+RAIL_CLEARANCE = 600
+TRUNK_WIDTH = 3000
+STRAP_WIDTH = 800
+RAIL_VIA_PITCH = 4000
+RAIL_VIA_SPACE = 1000
+RAIL_CUTS = (2, 2)
+# No more than three columns, so that the array keeps the plain via space (V2.b1).
+TRUNK_CUTS = (3, 6)
 
 # Capacitors, in nm
 SIDE_MIN = 7000
@@ -76,7 +87,6 @@ AREA_SLACK = 0.05
 VIA_PAD_HALF_HEIGHT = 105
 GATE_PATCH = (450, 300)
 STRIP_PATCH = (290, 360)
-TIE_PATCH = (450, 450)
 
 
 @dataclass(frozen=True)
@@ -135,8 +145,15 @@ class Part:
     x: int = 0
     y: int = 0
 
-    def terminals(self) -> list[tuple[str, int]]:
-        return [(getattr(self.device, name), self.x + x) for name, x in self.footprint.stubs.items()]
+    def straps(self, rail: str) -> list[str]:
+        """The source and drain strips on rail, which drop to the tap strip under the row."""
+        return [name for name in ("s", "d") if getattr(self.device, name) == rail]
+
+    def terminals(self, rail: str = "") -> list[tuple[str, int]]:
+        """Terminals that rise to the channel."""
+        strapped = self.straps(rail)
+        return [(getattr(self.device, name), self.x + x) for name, x in self.footprint.stubs.items()
+                if name not in strapped]
 
 
 @dataclass(frozen=True)
@@ -216,6 +233,7 @@ class Chunk:
 @dataclass
 class Row:
     kind: str
+    rail: str
     chunks: list[Chunk] = field(default_factory=list)
     tracks: dict[str, tuple[int, int]] = field(default_factory=dict)
     lanes: dict[str, int] = field(default_factory=dict)
@@ -254,10 +272,24 @@ class Region:
     rows: list[Row]
     bottom: int = 0
     top: int = 0
+    strips: list[int] = field(default_factory=list)
 
     @property
     def tap(self) -> Tap:
         return TAPS[self.kind]
+
+    @property
+    def overhang(self) -> int:
+        """How far the rail over each tap strip reaches past it on either side."""
+        return max(0, (RAIL_WIDTH - self.tap.width) // 2)
+
+    def rail(self, strip: int) -> tuple[int, int]:
+        return strip - self.overhang, strip + self.tap.width + self.overhang
+
+    @property
+    def pin(self) -> tuple[int, int]:
+        """The rail that reaches the left edge and carries the net's pin, the middle one."""
+        return self.rail(self.strips[len(self.strips) // 2])
 
 
 @dataclass
@@ -267,6 +299,7 @@ class Plan:
     edges: dict[str, tuple[str, Row]]
     ring_left: int
     ring_right: int
+    trunks: tuple[tuple[int, int], tuple[int, int]]
     rows_left: int = 0
     capacitors: list[Capacitor] = field(default_factory=list)
     width: int = 0
@@ -275,6 +308,10 @@ class Plan:
     @property
     def rows(self) -> list[Row]:
         return [row for region in self.regions for row in region.rows]
+
+    @property
+    def rails(self) -> dict[str, Region]:
+        return {region.net: region for region in self.regions}
 
 
 # Device cells
@@ -389,7 +426,7 @@ def _chunks(parts: list[Part], room: int, length: int, uses: dict[str, int], lab
     return chunks
 
 
-def _rows(kind: str, chunks: list[Chunk], length: int) -> list[Row]:
+def _rows(kind: str, rail: str, chunks: list[Chunk], length: int) -> list[Row]:
     """First fit by decreasing width, so that small groups fill the ends of long rows."""
     rows: list[Row] = []
     for chunk in sorted(chunks, key=lambda chunk: -chunk.width()):
@@ -397,7 +434,7 @@ def _rows(kind: str, chunks: list[Chunk], length: int) -> list[Row]:
             if row.length() + GUARD_ROOM + chunk.width() <= length:
                 break
         else:
-            row = Row(kind)
+            row = Row(kind, rail)
             rows.append(row)
         row.chunks.append(chunk)
     return rows
@@ -425,7 +462,7 @@ def _regions(circuit, cells, length: int, dummies) -> list[Region]:
         for group, parts in groups.items():
             room = max(part.footprint.activ.width() for part in parts) + DEVICE_GAP if dummies(group) else 0
             chunks += _chunks(parts, room, length, uses, labelled)
-        regions.append(Region(kind, bodies[0], _rows(kind, chunks, length)))
+        regions.append(Region(kind, bodies[0], _rows(kind, bodies[0], chunks, length)))
     return regions
 
 
@@ -446,16 +483,14 @@ def _lanes(tracks: dict[str, tuple[int, int]]) -> dict[str, int]:
 
 def _route(plan: Plan, circuit, sides: dict[str, str]) -> None:
     """Each net gets a track in the channel above every row it reaches, spanning its stubs, its capacitor
-    drops and its spine."""
+    drops and its spine. A supply net's pin sits on its own rail."""
     points: list[dict[str, list[int]]] = []
-    for region in plan.regions:
-        tie = plan.ring_left + region.tap.width // 2
-        for row in region.rows:
-            found: dict[str, list[int]] = {region.net: [tie]}
-            for part in row.parts:
-                for net, x in part.terminals():
-                    found.setdefault(net, []).append(x)
-            points.append(found)
+    for row in plan.rows:
+        found: dict[str, list[int]] = {}
+        for part in row.parts:
+            for net, x in part.terminals(row.rail):
+                found.setdefault(net, []).append(x)
+        points.append(found)
     for capacitor in plan.capacitors:
         for name, net, x in capacitor.terminals():
             points[capacitor.landings[name]].setdefault(net, []).append(x)
@@ -466,6 +501,10 @@ def _route(plan: Plan, circuit, sides: dict[str, str]) -> None:
     rows = plan.rows
     for net in list(circuit.ports) + list(circuit.labels):
         side = sides.get(net, "left")
+        if net in plan.rails:
+            if side != "left":
+                raise LayoutError(f"{net} is a supply, whose pin is on the left edge, not the {side}")
+            continue
         present = [index for index, found in enumerate(points) if net in found]
         if not present:
             raise LayoutError(f"{net} reaches no row, so it has no track to label")
@@ -489,22 +528,27 @@ def _route(plan: Plan, circuit, sides: dict[str, str]) -> None:
 
 
 def _stack(plan: Plan) -> None:
-    """Regions bottom up, each a ladder of tap strips, device rows and channels."""
+    """Regions bottom up, each a ladder of tap strips under their rails, device rows and channels."""
     y = EDGE_MARGIN
     for region in plan.regions:
+        tap, overhang = region.tap, region.overhang
+        y += overhang
         region.bottom = y
+        region.strips = []
         for row in region.rows:
             row.strip_y = y
-            row.activ_y = y + region.tap.width + region.tap.device_gap
+            region.strips.append(y)
+            row.activ_y = y + tap.width + max(tap.device_gap, overhang + RAIL_CLEARANCE)
             row.gate_y = row.activ_y + row.tallest() + GATE_RISE
             first = row.gate_y + GATE_BAR // 2 + CHANNEL_GAP + TRACK_WIDTH // 2
             row.lane_y = [first + lane * LANE_PITCH for lane in range(max(row.lanes.values()) + 1)]
             row.top = row.lane_y[-1] + TRACK_WIDTH // 2 + CHANNEL_GAP
             for part in row.parts:
                 part.y = row.activ_y - part.footprint.activ.bottom
-            y = row.top
-        region.top = y + region.tap.width
-        y = region.top + REGION_GAP
+            y = row.top + overhang
+        region.strips.append(y)
+        region.top = y + tap.width
+        y = region.top + overhang + REGION_GAP
     plan.height = y - REGION_GAP + EDGE_MARGIN
 
     for capacitor in plan.capacitors:
@@ -517,24 +561,23 @@ def plan(circuit, cells, length: int, sides: dict[str, str], dummies, capacitors
     regions = _regions(circuit, cells, length, dummies)
     rows = [row for region in regions for row in region.rows]
 
-    # spines for nets in several channels
+    # Spines join a net's tracks in several channels, and a supply net's tracks to its pin rail.
+    rails = {region.net for region in regions}
     channels: dict[str, set[int]] = {}
-    index = 0
-    for region in regions:
-        for row in region.rows:
-            channels.setdefault(region.net, set()).add(index)
-            for part in row.parts:
-                for net, _ in part.terminals():
-                    channels.setdefault(net, set()).add(index)
-            index += 1
+    for index, row in enumerate(rows):
+        for part in row.parts:
+            for net, _ in part.terminals(row.rail):
+                channels.setdefault(net, set()).add(index)
     for capacitor in capacitors:
         for name, landing in capacitor.landings.items():
             channels.setdefault(getattr(capacitor.device, name), set()).add(landing)
-    shared = [net for net, found in channels.items() if len(found) > 1]
+    shared = [net for net, found in channels.items() if len(found) > 1 or net in rails]
     spines = {net: EDGE_MARGIN + SPINE_WIDTH // 2 + column * STUB_PITCH for column, net in enumerate(shared)}
 
+    # The ring sides lie under the trunks, which join the rails at both ends of each strip.
     thickest = max(region.tap.width for region in regions)
-    ring_left = EDGE_MARGIN + len(spines) * STUB_PITCH + SPINE_ROOM
+    trunk_left = EDGE_MARGIN + len(spines) * STUB_PITCH + SPINE_ROOM
+    ring_left = trunk_left + (TRUNK_WIDTH - thickest) // 2
     rows_left = ring_left + thickest + RING_ROOM
     for row in rows:
         x = rows_left
@@ -542,12 +585,14 @@ def plan(circuit, cells, length: int, sides: dict[str, str], dummies, capacitors
             chunk.place(x)
             x += chunk.width() + GUARD_ROOM
     ring_right = rows_left + max(row.length() for row in rows) + RING_ROOM + thickest
-    width = ring_right + EDGE_MARGIN
+    trunk_right = ring_right + (TRUNK_WIDTH - thickest) // 2
+    trunks = ((trunk_left, trunk_left + TRUNK_WIDTH), (trunk_right - TRUNK_WIDTH, trunk_right))
+    width = trunk_right + EDGE_MARGIN
     for capacitor in capacitors:
         capacitor.x = rows_left + capacitor.offset
         width = max(width, capacitor.x + capacitor.plates.width + EDGE_MARGIN)
 
-    result = Plan(regions, spines, {}, ring_left, ring_right, rows_left, list(capacitors), width=width)
+    result = Plan(regions, spines, {}, ring_left, ring_right, trunks, rows_left, list(capacitors), width=width)
     _route(result, circuit, sides)
     _stack(result)
     return result
@@ -741,7 +786,7 @@ class Canvas:
     def __init__(self, layout: pya.Layout, top: pya.Cell):
         self.layout = layout
         self.top = top
-        self.vias: dict[tuple[str, str], pya.Cell] = {}
+        self.vias: dict[tuple[str, str, tuple[int, int]], pya.Cell] = {}
 
     def box(self, layer: tuple[int, int], left: int, bottom: int, right: int, top: int) -> None:
         self.top.shapes(self.layout.layer(*layer)).insert(pya.Box(left, bottom, right, top))
@@ -752,11 +797,12 @@ class Canvas:
     def place(self, cell: pya.Cell, x: int, y: int) -> None:
         self.top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(pya.Vector(x, y))))
 
-    def via(self, bottom: str, top: str, x: int, y: int) -> None:
-        if (bottom, top) not in self.vias:
-            self.vias[bottom, top] = _pcell(self.layout, "via_stack", {
-                "b_layer": bottom, "t_layer": top, "vn_columns": 1, "vn_rows": 1})
-        self.place(self.vias[bottom, top], x, y)
+    def via(self, bottom: str, top: str, x: int, y: int, cuts: tuple[int, int] = (1, 1)) -> None:
+        key = (bottom, top, cuts)
+        if key not in self.vias:
+            self.vias[key] = _pcell(self.layout, "via_stack", {
+                "b_layer": bottom, "t_layer": top, "vn_columns": cuts[0], "vn_rows": cuts[1]})
+        self.place(self.vias[key], x, y)
 
     def label(self, text: str, left: int, bottom: int, right: int, top: int) -> None:
         self.box(METAL3_PIN, left, bottom, right, top)
@@ -782,8 +828,12 @@ def _draw_part(canvas: Canvas, row: Row, part: Part) -> None:
 
     # Put each source and drain via on a Metal1 patch, because a 0.3 um strip alone breaks M1.d.
     starts = {"g": (gate_x, row.gate_y)}
+    strapped = part.straps(row.rail)
     for name, strip in zip(("s", "d"), footprint.strips):
         strip = strip.moved(part.x, part.y)
+        if name in strapped:
+            _draw_strap(canvas, row, strip)
+            continue
         x, y = strip.center().x, strip.top - VIA_PAD_HALF_HEIGHT
         canvas.via("Metal1", "Metal2", x, y)
         canvas.box(METAL1, x - STRIP_PATCH[0] // 2, strip.top - STRIP_PATCH[1], x + STRIP_PATCH[0] // 2, strip.top)
@@ -793,6 +843,13 @@ def _draw_part(canvas: Canvas, row: Row, part: Part) -> None:
         track_y = row.track_y(getattr(part.device, name))
         canvas.box(METAL2, x - STUB_WIDTH // 2, y - STUB_WIDTH // 2, x + STUB_WIDTH // 2, track_y + STUB_WIDTH // 2)
         canvas.via("Metal2", "Metal3", x, track_y)
+
+
+def _draw_strap(canvas: Canvas, row: Row, strip: pya.Box) -> None:
+    """Metal1 from a source or drain strip down into the tap strip, wide below the Activ."""
+    x = strip.center().x
+    canvas.box(METAL1, strip.left, row.strip_y, strip.right, strip.top)
+    canvas.box(METAL1, x - STRAP_WIDTH // 2, row.strip_y, x + STRAP_WIDTH // 2, row.activ_y - RAIL_CLEARANCE // 2)
 
 
 def _draw_row(canvas: Canvas, row: Row) -> None:
@@ -833,11 +890,51 @@ def _draw_ring(canvas: Canvas, plan: Plan, region: Region) -> None:
         canvas.box(NWELL, left - WELL_OVER_TAP, region.bottom - WELL_OVER_TAP,
                    right + WELL_OVER_TAP, region.top + WELL_OVER_TAP)
 
-    tie = left + tap.width // 2
-    for row in region.rows:
-        y = row.track_y(region.net)
-        canvas.via("Metal1", "Metal3", tie, y)
-        canvas.patch(METAL2, tie, y, TIE_PATCH)
+
+def _spread(fixed: list[int], left: int, right: int) -> list[int]:
+    """Via places along a strip from left to right: one at each of fixed and more up to RAIL_VIA_PITCH
+    apart, none closer than RAIL_VIA_SPACE to another."""
+    wanted = sorted(fixed) + [x for x in range(left, right + 1, RAIL_VIA_PITCH)
+                              if all(abs(x - other) >= RAIL_VIA_PITCH // 2 for other in fixed)]
+    kept: list[int] = []
+    for x in wanted:
+        if all(abs(x - other) >= RAIL_VIA_SPACE for other in kept):
+            kept.append(x)
+    return sorted(kept)
+
+
+def _draw_rails(canvas: Canvas, plan: Plan, region: Region) -> None:
+    """A Metal2 and Metal3 rail over each tap strip, joined to the strip at every strap and every few um,
+    and to the Metal2 trunks over the ring's sides. Its middle rail reaches the left edge as the pin."""
+    tap = region.tap
+    (outer, _), (_, far) = plan.trunks
+    left, right = plan.ring_left, plan.ring_right
+    lowest, highest = region.rail(region.strips[0])[0], region.rail(region.strips[-1])[1]
+    for trunk_left, trunk_right in plan.trunks:
+        canvas.box(METAL2, trunk_left, lowest, trunk_right, highest)
+
+    straps = [[part.x + part.footprint.stubs[name] for part in row.parts for name in part.straps(row.rail)]
+              for row in region.rows] + [[]]
+    ends = (left + tap.width // 2, right - tap.width // 2)
+    inner = (plan.trunks[0][1] + RAIL_VIA_SPACE, plan.trunks[1][0] - RAIL_VIA_SPACE)
+    for strip, fixed in zip(region.strips, straps):
+        bottom, top = region.rail(strip)
+        canvas.box(METAL2, outer, bottom, far, top)
+        canvas.box(METAL3, outer, bottom, far, top)
+        for x in _spread(fixed, *inner):
+            canvas.via("Metal1", "Metal3", x, strip + tap.width // 2, RAIL_CUTS)
+        for x, (trunk_left, trunk_right) in zip(ends, plan.trunks):
+            canvas.via("Metal1", "Metal2", x, strip + tap.width // 2, RAIL_CUTS)
+            canvas.via("Metal2", "Metal3", (trunk_left + trunk_right) // 2, (bottom + top) // 2, TRUNK_CUTS)
+
+    for lower, upper in zip(region.strips, region.strips[1:]):
+        for x in ends:
+            for y in _spread([], lower + tap.width + RAIL_VIA_PITCH // 2, upper - RAIL_VIA_PITCH // 2):
+                canvas.via("Metal1", "Metal2", x, y, RAIL_CUTS)
+
+    bottom, top = region.pin
+    canvas.box(METAL3, EDGE_INSET, bottom, outer, top)
+    canvas.label(region.net, EDGE_INSET, bottom, EDGE_INSET + PIN_LENGTH, top)
 
 
 def _draw_capacitor(canvas: Canvas, plan: Plan, capacitor: Capacitor) -> None:
@@ -867,6 +964,7 @@ def draw(plan: Plan, layout: pya.Layout, top: pya.Cell) -> None:
     canvas = Canvas(layout, top)
     for region in plan.regions:
         _draw_ring(canvas, plan, region)
+        _draw_rails(canvas, plan, region)
         for row in region.rows:
             _draw_row(canvas, row)
     for capacitor in plan.capacitors:
@@ -877,6 +975,10 @@ def draw(plan: Plan, layout: pya.Layout, top: pya.Cell) -> None:
         canvas.box(METAL2, x - SPINE_WIDTH // 2, min(ys) - SPINE_WIDTH // 2, x + SPINE_WIDTH // 2, max(ys) + SPINE_WIDTH // 2)
         for y in ys:
             canvas.via("Metal2", "Metal3", x, y)
+        if net in plan.rails:
+            bottom, top = plan.rails[net].pin
+            canvas.box(METAL2, x - SPINE_WIDTH // 2, min(ys + [bottom]), x + SPINE_WIDTH // 2, max(ys + [top]))
+            canvas.via("Metal2", "Metal3", x, (bottom + top) // 2, (1, TRUNK_CUTS[1]))
 
     for net, (side, row) in plan.edges.items():
         y = row.track_y(net)
