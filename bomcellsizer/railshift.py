@@ -318,7 +318,8 @@ def leg_devices(circuit: design.Circuit, leg: Leg) -> list[design.Device]:
 
 @dataclass(frozen=True)
 class LegShift:
-    """Mean potentials of a leg's units against its rail pin and the mean current move."""
+    """Mean potentials of a leg's units against its rail pin, the mean current move, and the mean
+    resistance from a unit's source pin to the rail pin."""
 
     leg: Leg
     units: int
@@ -327,6 +328,7 @@ class LegShift:
     gmb_over_id: float
     source: float
     body: float
+    resistance: float
 
     @property
     def direction(self) -> int:
@@ -346,6 +348,12 @@ class LegShift:
         return self.gate_term + self.body_term
 
 
+def pin_resistance(extraction: Extraction, rail: str, piece: str) -> float:
+    """Resistance from one piece of a rail to its pin, with no other current flowing."""
+    network = [resistor for resistor in extraction.resistors if net_of(resistor.first) == rail]
+    return solve_network(network, rail, {piece: 1.0})[piece]
+
+
 def leg_shift(extraction: Extraction, potentials: dict[str, dict[str, float]], leg: Leg,
               devices: list[design.Device], points: dict[str, OperatingPoint]) -> LegShift:
     rail = RAILS[leg.kind]
@@ -355,13 +363,14 @@ def leg_shift(extraction: Extraction, potentials: dict[str, dict[str, float]], l
     if len(units) != len(devices):
         raise RailError(f"{len(units)} extracted {leg.name} units against {len(devices)}")
 
-    sources, bodies = [], []
+    sources, bodies, resistances = [], [], []
     for transistor in units:
         source = transistor.source if net_of(transistor.source) == rail else transistor.drain
         for piece, found in ((source, sources), (transistor.body, bodies)):
             if piece not in potentials[rail]:
                 raise RailError(f"{transistor.name} pin {piece} has no path to {rail}")
             found.append(potentials[rail][piece])
+        resistances.append(pin_resistance(extraction, rail, source))
 
     operating = [points[device.name] for device in devices]
     if any(point.ids <= 0 for point in operating):
@@ -371,7 +380,8 @@ def leg_shift(extraction: Extraction, potentials: dict[str, dict[str, float]], l
         sum(point.ids for point in operating) / len(operating),
         sum(point.gm / point.ids for point in operating) / len(operating),
         sum(point.gmb / point.ids for point in operating) / len(operating),
-        sum(sources) / len(sources), sum(bodies) / len(bodies))
+        sum(sources) / len(sources), sum(bodies) / len(bodies),
+        sum(resistances) / len(resistances))
 
 
 @dataclass(frozen=True)
@@ -550,15 +560,16 @@ def record(comparison: Comparison, command: str, extracted: Path, corner: str) -
         "current moves by gm/ID times its gate-source shift and gmb/ID times its body-source "
         "shift. The gain error moves by -200 times the copy's mean move less the reference's, "
         "because IOUT is twice IIN and the figure divides by IIN. Drain potentials are not in the "
-        "hand figure.",
+        "hand figure. Source to pin is the resistance from a unit's source pin to the rail's pin "
+        "with no other current flowing, the unit's own source contacts included.",
         "", "## Mirror units", "",
         "| leg | units | current per unit (nA) | gm/ID (1/V) | gmb/ID (1/V) | mean source (uV) "
-        "| mean body (uV) | mean current move (%) |",
-        "|---|---|---|---|---|---|---|---|"]
+        "| mean body (uV) | mean current move (%) | mean source to pin (ohm) |",
+        "|---|---|---|---|---|---|---|---|---|"]
     for leg in hand.legs:
         lines.append(f"| {leg.leg.name} | {leg.units} | {leg.current * 1e9:.2f} | "
                      f"{leg.gm_over_id:.2f} | {leg.gmb_over_id:.2f} | {leg.source * 1e6:.1f} | "
-                     f"{leg.body * 1e6:.1f} | {leg.move * 100:.4f} |")
+                     f"{leg.body * 1e6:.1f} | {leg.move * 100:.4f} | {leg.resistance:.2f} |")
     lines += ["", "## Terms", "", "| term | gain error shift (%) |", "|---|---|"]
     for mirror, (reference, copy) in enumerate(hand.mirrors):
         pair = f"{copy.leg.name} against {reference.leg.name}"
