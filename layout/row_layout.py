@@ -54,7 +54,7 @@ EDGE_INSET = 200
 PIN_LENGTH = 600
 
 # Supply, in nm
-RAIL_WIDTH = 3000
+RAIL_WIDTH = 2000
 RAIL_CLEARANCE = 600
 TRUNK_WIDTH = 3000
 STRAP_WIDTH = 800
@@ -62,7 +62,7 @@ RAIL_VIA_PITCH = 4000
 RAIL_VIA_SPACE = 1000
 RAIL_CUTS = (2, 2)
 # No more than three columns, so that the array keeps the plain via space (V2.b1).
-TRUNK_CUTS = (3, 6)
+TRUNK_CUTS = (3, 4)
 
 # Capacitors, in nm
 SIDE_MIN = 7000

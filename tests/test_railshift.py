@@ -262,8 +262,8 @@ def test_wrong_operating_point_fails(changes, message):
 
 
 @pytest.mark.sim
-@pytest.mark.xfail(strict=True, reason="since the supply rails were redrawn, the extracted shift at "
-                   "0.25 uA is -0.0006 %, which fails simulated_pct > 0")
+@pytest.mark.xfail(strict=True, reason="since the supply rails were redrawn, their hand figure at "
+                   "0.25 uA is +0.0000 % against a simulated shift of +0.0064 %, which other wiring makes")
 def test_hand_figure_matches_the_extracted_residue(tmp_path):
     layout = ROOT / "build/gds/adc_stage.gds"
     assert layout.is_file(), f"{layout} is missing, run make layout"
