@@ -164,5 +164,11 @@ Findings of the stage as built
      - The residue sweep's restart at the decision crossing fails on the extracted netlist
      - On the extracted stage at tt (ngspice 45), points 0 to 8 of the residue sweep converge from the previous point. The point where D flips (2.03125 to 1.96875 uA) fails from the previous point, and the restart from zero fails in dynamic gmin, true gmin and source stepping. Uncapped runs converged at two corners of five after 327 and 655 s (runs/adc_stage_bench_extracted.md at f933dd4), and in CI every capped residue run was cut off, so gain_error, decision_errors, supply and both Monte Carlo rows had no figure.
      - high
-     - benches/residue.sp is three DC runs that never cross the decision (4 uA down to 2.03125 uA with D high, 1.5 uA down to 0 with D low, 1.75 uA up to 2 uA with D low), each from its own operating point, with .options klu and a 1e13 ohm shunt at every node. bomcellsizer/figures.py reads the three tables as one sweep. About one mismatch sample in ten still finds no operating point (17 and 19 of 200 in two signoff runs), which stays open under the Monte Carlo rows.
+     - benches/residue.sp is three DC runs that never cross the decision (4 uA down to 2.03125 uA with D high, 1.5 uA down to 0 with D low, 1.75 uA up to 2 uA with D low), each from its own operating point, with .options klu and a 1e13 ohm shunt at every node. bomcellsizer/figures.py reads the three tables as one sweep. About one mismatch sample in ten still found no operating point (17 and 19 of 200 in two signoff runs) until the supply rails were redrawn (R9).
      - tests/test_figures.py (the split tables read as one sweep, and a missing piece, a repeated point and a garbled line each fail) runs/adc_stage_residue_split.md (the split against the full sweep on the schematic at five corners, and the solver changes tried on the failing samples), and the signoff run's report.json, with figures for the five nominal residue runs and for 181 to 183 of the 200 samples.
+   * - R9
+     - The supply wiring shifts the extracted gain error and makes the residue solve fragile
+     - Each supply source reached a 0.3 um Metal3 track in its channel through a 0.2 um stub, and the tracks met the tap ring at one via stack. The extracted sources of the four signal mirror legs sat 42 to 76 ohm from their pin on average, the gain error at 0.25 uA rose by 0.25 % after extraction, and 17 of 200 mismatch samples found no operating point in the signoff run of f03e394.
+     - high
+     - layout/row_layout.py straps each supply source to the tap strip under its row, draws a 2 um Metal2 and Metal3 rail over every strip and joins the rails by Metal2 trunks over both ring sides. The rails are a mesh, not the tree of plan:layout:tree_rails.
+     - runs/adc_stage_rails.md (resistance, shift, convergence and size before and after), tests/test_railshift.py (the source-to-pin resistance on hand-made networks) and the signoff run's report.json.

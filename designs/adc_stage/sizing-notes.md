@@ -64,6 +64,6 @@ On the schematic the first sizing meets gain_error, decision_errors, supply and 
 
 The full `signoff run signoff/adc_stage.toml` on the extracted stage gave a decision time of 2.29 to 2.53 us, against 0.62 to 0.81 us on the schematic. A one-off run of the decide bench on the extracted stage at tt, with the inner nodes probed, showed two causes. D is driven by the starved second inverter, whose 0.25 uA now charges the wiring to the D pin, and D took 1.5 us to rise after the comparator had flipped. G2 slews at about a third of its schematic rate, which at 0.75 uA of tail current means about 0.27 pF more on the line, and A2 rings on the down step. A chain of two plain inverters after the starved one was tried on a freshly extracted layout. The decision then ended at the wrong level at tt and ff_cold, so after extraction the threshold lies more than the decide bench's 7.8 nA from 2 uA.
 
-Uncapped residue runs on the extracted stage (runs/adc_stage_bench_extracted.md) show the same drift. The gain error rises from 0.03 to 0.06 % to about 0.2 %, about 8 nA at the near points, and the power-up row reads 0.15 to 0.20 % against 0.001 %. The layout's source rails are strings along each row, not trees, so the mirror sources sit at different potentials. At IIN = 0.25 uA a hand figure from the extracted VSS and VDD networks, with the schematic's currents and gm/ID, accounts for the shift within a few per cent, and most of it comes from the MNTA sources sitting higher on VSS than the MNIN sources (runs/adc_stage_gain_hand.md). The tree rails and common-centroid arrays of the architecture's layout section are the next step, before any further sizing.
+Uncapped residue runs on the extracted stage (runs/adc_stage_bench_extracted.md) show the same drift. The gain error rises from 0.03 to 0.06 % to about 0.2 %, about 8 nA at the near points, and the power-up row reads 0.15 to 0.20 % against 0.001 %. The first layout's source rails were strings along each row, not trees, so the mirror sources sat at different potentials. At IIN = 0.25 uA a hand figure from the extracted VSS and VDD networks, with the schematic's currents and gm/ID, accounted for the shift within a few per cent, and most of it came from the MNTA sources sitting higher on VSS than the MNIN sources (runs/adc_stage_gain_hand.md). The layout now straps each supply source to the tap strip under its row and joins the strips by wide rails, which takes almost all of that shift away (runs/adc_stage_rails.md). These rails are a mesh, not the architecture's tree. The common-centroid arrays of the architecture's layout section are the next step, before any further sizing.
 
-The extracted residue sweep used to be slow. Each point needed gmin stepping, runs took minutes and some corners did not converge, because the step across the decision failed and the restart from zero failed too. benches/residue.sp now solves the sweep as three DC runs that never cross the decision, with KLU and a 1e13 ohm shunt at every node, and every nominal corner converges in a few seconds (runs/adc_stage_residue_split.md). About one mismatch sample in ten still finds no operating point, most of them at ff_cold. All of them converge once the VDD and VSS resistor networks of the extraction are merged into single nodes, while merging the signal wiring alone clears only half, so the rail networks make the solve fragile (runs/adc_stage_residue_split.md). The rails are physical and stay in the netlist. The tree-connected source rails of the architecture's layout section change those networks and are the next layout step.
+The extracted residue sweep used to be slow. Each point needed gmin stepping, runs took minutes and some corners did not converge, because the step across the decision failed and the restart from zero failed too. benches/residue.sp now solves the sweep as three DC runs that never cross the decision, with KLU and a 1e13 ohm shunt at every node, and every nominal corner converges in a few seconds (runs/adc_stage_residue_split.md). With the first layout's rails about one mismatch sample in ten found no operating point, most of them at ff_cold. All of them converged once the VDD and VSS resistor networks of the extraction were merged into single nodes, while merging the signal wiring alone cleared only half, so the rail networks made the solve fragile (runs/adc_stage_residue_split.md). With the redrawn rails every sample converges (runs/adc_stage_rails.md).
