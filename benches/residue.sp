@@ -16,20 +16,22 @@ residue: adc_stage DC residue transfer, decisions and supply current
 * supply
 Vdut vdd 0 {vdd}
 
-* stimulus, IIN by point index
-* 0 to 8, D high: 4 uA down to 2.03125 uA
-* 9 to 15, D low: 1.5 uA down to 0
-* 16 to 18, D low: 1.75 uA up to 2 uA, where the comparator sits at its trip point
+* stimulus, IIN by point index, in sixteenths of IREF
+* 0 to 8, D high: IREF down to IREF/2 + 31.25 nA
+* 9 to 15, D low: 6/16 of IREF down to 0
+* 16 to 18, D low: 7/16 of IREF up to IREF/2, where the comparator sits at its trip point
+.param iref=4u
 Vpoint point 0 dc 0
 Bin 0 iin_src i = pwl(v(point),
-+ 0, 4u, 1, 3.75u, 2, 3.5u, 3, 3.25u, 4, 3u,
-+ 5, 2.75u, 6, 2.5u, 7, 2.25u, 8, 2.03125u,
-+ 9, 1.5u, 10, 1.25u, 11, 1u, 12, 0.75u, 13, 0.5u, 14, 0.25u, 15, 0u,
-+ 16, 1.75u, 17, 1.96875u, 18, 2u)
++ 0, {iref}, 1, {iref*15/16}, 2, {iref*14/16}, 3, {iref*13/16}, 4, {iref*12/16},
++ 5, {iref*11/16}, 6, {iref*10/16}, 7, {iref*9/16}, 8, {iref/2+31.25n},
++ 9, {iref*6/16}, 10, {iref*5/16}, 11, {iref*4/16}, 12, {iref*3/16}, 13, {iref*2/16},
++ 14, {iref/16}, 15, 0,
++ 16, {iref*7/16}, 17, {iref/2-31.25n}, 18, {iref/2})
 Vin iin_src iin dc 0
 Cin iin 0 100f
 Dclamp iin vdd dclamp
-Iref 0 iref_src dc 4u
+Iref 0 iref_src dc {iref}
 Vref iref_src iref dc 0
 
 * stage under test, its IOUT held at its own VX as the next stage's A1 would hold it

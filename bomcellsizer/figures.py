@@ -13,10 +13,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-FULL_SCALE_A = 4e-6
 NEAR_OFFSET_A = 31.25e-9
-RESIDUE_INPUTS_A = tuple(k * FULL_SCALE_A / 16 for k in range(17)) + (
-    FULL_SCALE_A / 2 - NEAR_OFFSET_A, FULL_SCALE_A / 2 + NEAR_OFFSET_A)
 # Pieces of the sweep, none of which crosses the decision
 RESIDUE_FILES = ("residue_high.txt", "residue_low.txt", "residue_near.txt")
 
@@ -27,6 +24,9 @@ DECIDE_FILES = {"up": "decide_up.txt", "down": "decide_down.txt"}
 THRESHOLD_BAND_A = 1e-9
 # Inputs this close to a sweep point count as that point, far below the 31.25 nA spacing.
 POINT_MATCH_A = 1e-9
+# Rows of one run whose IREF differs by more than this are not one sweep. The deck's rshunt
+# moves IREF by well under 1 pA from row to row.
+IREF_MATCH_A = 1e-10
 # A step starts where the input leaves its first value by more than this.
 STEP_DETECT_A = 1e-12
 
@@ -110,9 +110,26 @@ class ResiduePoint:
         return 100 * (2 * self.iin - self.decision * self.iref - self.iout) / self.iin
 
 
-def nominal_input(iin: float, source: str) -> float:
+def sweep_inputs(iref: float) -> tuple[float, ...]:
+    """IIN at the residue sweep points, k/16 of IREF and IREF/2 either side of the threshold."""
+    return tuple(k * iref / 16 for k in range(17)) + (
+        iref / 2 - NEAR_OFFSET_A, iref / 2 + NEAR_OFFSET_A)
+
+
+def run_reference(iref: list[float], source: str) -> float:
+    """The IREF of a sweep, which must be the same on every row."""
+    low, high = min(iref), max(iref)
+    if high - low > IREF_MATCH_A:
+        raise FigureError(f"{source}: IREF differs between rows, from {low * 1e6:.9g} uA "
+                          f"to {high * 1e6:.9g} uA")
+    if low <= 0:
+        raise FigureError(f"{source}: IREF is {low * 1e6:.6g} uA")
+    return (low + high) / 2
+
+
+def nominal_input(iin: float, inputs: tuple[float, ...], source: str) -> float:
     """The sweep point that a measured input belongs to."""
-    matches = [point for point in RESIDUE_INPUTS_A if abs(iin - point) < POINT_MATCH_A]
+    matches = [point for point in inputs if abs(iin - point) < POINT_MATCH_A]
     if not matches:
         raise FigureError(f"{source}: IIN = {iin * 1e6:.6g} uA is no sweep point")
     return matches[0]
@@ -125,9 +142,10 @@ def residue_points(table: dict[str, list[float]], source: str) -> list[ResiduePo
     d = column(table, "v(d)", source)
     vdd = column(table, "v(vdd)", source)
     vdd_current = column(table, "i(vdut)", source)
-    points = [ResiduePoint(nominal_input(values[0], source), *values[:5], -values[5])
+    inputs = sweep_inputs(run_reference(iref, source))
+    points = [ResiduePoint(nominal_input(values[0], inputs, source), *values[:5], -values[5])
               for values in zip(iin, iref, iout, d, vdd, vdd_current)]
-    for expected in RESIDUE_INPUTS_A:
+    for expected in inputs:
         found = sum(point.nominal == expected for point in points)
         if found != 1:
             raise FigureError(f"{source}: IIN = {expected * 1e6:.6g} uA found {found} times")

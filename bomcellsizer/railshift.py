@@ -467,7 +467,7 @@ def residue_error_at(folder: Path, nominal: float = INPUT_A) -> float:
     """Signed gain error in per cent at one sweep point of a residue run."""
     paths = [folder / name for name in figures.RESIDUE_FILES]
     points = figures.residue_points(figures.joined_tables(paths), str(folder))
-    found = [point for point in points if point.nominal == nominal]
+    found = [point for point in points if abs(point.nominal - nominal) < POINT_MATCH_A]
     if len(found) != 1:
         raise RailError(f"{folder}: IIN = {nominal * 1e6:g} uA found {len(found)} times")
     point = found[0]

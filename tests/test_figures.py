@@ -8,6 +8,7 @@ from bomcellsizer.figures import FigureError
 
 ROOT = Path(__file__).resolve().parent.parent
 IREF = 4e-6
+HIGH_IREF = 4.4e-6
 VDD = 3.3
 RESIDUE_COLUMNS = ("v-sweep", "i(Vin)", "i(Vref)", "i(Vout)", "v(d)", "v(vdd)", "i(Vdut)")
 DECIDE_COLUMNS = ("time", "i(Vin)", "i(Vref)", "v(d)", "v(vdd)")
@@ -18,6 +19,11 @@ def limit(row: str) -> float:
     return next(spec["max"] for spec in limits["spec"] if spec["name"] == row)
 
 
+def project_limit(row: str) -> float:
+    config = tomllib.loads((ROOT / "signoff/adc_stage.toml").read_text())
+    return next(spec["max"] for spec in config["spec"] if spec["name"] == row)
+
+
 def write_table(path: Path, names, rows) -> Path:
     lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
@@ -26,30 +32,28 @@ def write_table(path: Path, names, rows) -> Path:
 
 # Residue
 
-def ideal_row(iin, error_pct=0.0, supply=10e-6, decision=None):
+def ideal_row(iin, error_pct=0.0, supply=10e-6, decision=None, iref=IREF):
     """One sweep row of a stage whose gain error at this point is error_pct."""
-    bit = 2 * iin > IREF if decision is None else decision
-    iout = 2 * iin - bit * IREF - error_pct / 100 * iin
-    return (iin, iin, IREF, iout, VDD if bit else 0.0, VDD, -supply)
+    bit = 2 * iin > iref if decision is None else decision
+    iout = 2 * iin - bit * iref - error_pct / 100 * iin
+    return (iin, iin, iref, iout, VDD if bit else 0.0, VDD, -supply)
 
 
-def residue_rows(errors=None, supplies=None, decisions=None):
+def residue_rows(errors=None, supplies=None, decisions=None, iref=IREF):
     errors, supplies, decisions = errors or {}, supplies or {}, decisions or {}
     rows = []
-    for iin in figures.RESIDUE_INPUTS_A:
+    for iin in figures.sweep_inputs(iref):
         key = round(iin * 1e9, 3)
         rows.append(ideal_row(iin, errors.get(key, 0.0), supplies.get(key, 10e-6),
-                              decisions.get(key)))
+                              decisions.get(key), iref))
     return rows
 
 
-NEAR_INPUTS_NA = (1750.0, 1968.75, 2000.0)
-
-
-def pieces(rows) -> dict[str, list]:
+def pieces(rows, iref=IREF) -> dict[str, list]:
     """The rows split as the deck's three DC runs split them."""
-    near = [row for row in rows if round(row[1] * 1e9, 3) in NEAR_INPUTS_NA]
-    high = [row for row in rows if row[1] > 2.01e-6]
+    near_inputs = [round(iin * 1e9, 3) for iin in (iref * 7 / 16, iref / 2 - 31.25e-9, iref / 2)]
+    near = [row for row in rows if round(row[1] * 1e9, 3) in near_inputs]
+    high = [row for row in rows if row[1] > iref / 2 + 10e-9]
     low = [row for row in rows if row not in near and row not in high]
     return dict(zip(figures.RESIDUE_FILES, (high, low, near)))
 
@@ -59,8 +63,8 @@ def write_pieces(tmp_path, split) -> None:
         write_table(tmp_path / name, RESIDUE_COLUMNS, rows)
 
 
-def residue(tmp_path, rows) -> dict:
-    write_pieces(tmp_path, pieces(rows))
+def residue(tmp_path, rows, iref=IREF) -> dict:
+    write_pieces(tmp_path, pieces(rows, iref))
     return figures.residue_from_folder(tmp_path)
 
 
@@ -170,6 +174,105 @@ def test_missing_column_fails(tmp_path):
     for name, piece in pieces(residue_rows()).items():
         write_table(tmp_path / name, RESIDUE_COLUMNS[:-1], [row[:-1] for row in piece])
     with pytest.raises(FigureError, match="no column i\\(vdut\\)"):
+        figures.residue_from_folder(tmp_path)
+
+
+# Sweep at another IREF
+
+def test_sweep_at_high_iref(tmp_path):
+    rows = residue_rows(errors={275.0: -0.3}, supplies={4400.0: 14.9e-6}, iref=HIGH_IREF)
+    assert [round(row[1] * 1e9, 3) for row in rows[:3]] == [0.0, 275.0, 550.0]
+    result = residue(tmp_path, rows, HIGH_IREF)
+    assert result["gain_error_signed_pct"] == pytest.approx(-0.3)
+    assert result["bit_errors"] == 0
+    assert result["supply_ua"] == pytest.approx(14.9)
+
+
+@pytest.mark.parametrize("first, second", [(0.2, -0.25), (-0.25, 0.2)])
+def test_near_points_follow_iref(tmp_path, first, second):
+    rows = residue_rows(errors={2168.75: first, 2231.25: second}, iref=HIGH_IREF)
+    result = residue(tmp_path, rows, HIGH_IREF)
+    assert result["gain_error_signed_pct"] == pytest.approx(-0.25)
+
+
+def test_wrong_decision_at_high_iref_near_point(tmp_path):
+    rows = residue_rows(decisions={2231.25: False}, iref=HIGH_IREF)
+    assert residue(tmp_path, rows, HIGH_IREF)["bit_errors"] == 1
+
+
+def test_high_iref_threshold_point_has_no_ideal_bit(tmp_path):
+    for decision in (False, True):
+        rows = residue_rows(decisions={2200.0: decision}, iref=HIGH_IREF)
+        assert residue(tmp_path, rows, HIGH_IREF)["bit_errors"] == 0
+
+
+def test_near_points_of_the_other_iref_fail(tmp_path):
+    rows = residue_rows(iref=HIGH_IREF)
+    rows[17] = ideal_row(1968.75e-9, iref=HIGH_IREF)
+    with pytest.raises(FigureError, match="IIN = 1.96875 uA is no sweep point"):
+        residue(tmp_path, rows, HIGH_IREF)
+
+
+def test_sweep_of_the_other_iref_fails(tmp_path):
+    rows = [row[:2] + (HIGH_IREF,) + row[3:] for row in residue_rows()]
+    with pytest.raises(FigureError, match="is no sweep point"):
+        residue(tmp_path, rows)
+
+
+def test_supply_just_past_limit_at_high_iref(tmp_path):
+    result = residue(tmp_path, residue_rows(supplies={4400.0: 15.01e-6}, iref=HIGH_IREF),
+                     HIGH_IREF)
+    assert result["supply_ua"] == pytest.approx(15.01)
+    assert result["supply_ua"] > project_limit("supply_high")
+
+
+def test_supply_just_inside_limit_at_high_iref(tmp_path):
+    result = residue(tmp_path, residue_rows(supplies={4400.0: 14.99e-6}, iref=HIGH_IREF),
+                     HIGH_IREF)
+    assert result["supply_ua"] < project_limit("supply_high")
+
+
+@pytest.mark.parametrize("index, iref", [(4, IREF + 1e-9), (4, IREF - 1e-9),
+                                         (0, IREF + 1e-9), (18, IREF - 1e-9)])
+def test_iref_differing_between_rows_fails(tmp_path, index, iref):
+    rows = residue_rows()
+    rows[index] = rows[index][:2] + (iref,) + rows[index][3:]
+    with pytest.raises(FigureError, match="IREF differs between rows"):
+        residue(tmp_path, rows)
+
+
+@pytest.mark.parametrize("first, second", [(IREF, HIGH_IREF), (HIGH_IREF, IREF)])
+def test_pieces_at_two_irefs_fail(tmp_path, first, second):
+    split = pieces(residue_rows(iref=first), first)
+    split["residue_near.txt"] = pieces(residue_rows(iref=second), second)["residue_near.txt"]
+    write_pieces(tmp_path, split)
+    with pytest.raises(FigureError, match="IREF differs between rows"):
+        figures.residue_from_folder(tmp_path)
+
+
+@pytest.mark.parametrize("step, fails", [(1.01e-10, True), (0.99e-10, False)])
+def test_iref_tolerance(tmp_path, step, fails):
+    rows = residue_rows()
+    rows[2] = rows[2][:2] + (IREF + step,) + rows[2][3:]
+    if fails:
+        with pytest.raises(FigureError, match="IREF differs between rows"):
+            residue(tmp_path, rows)
+    else:
+        assert residue(tmp_path, rows)["bit_errors"] == 0
+
+
+@pytest.mark.parametrize("iref", [0.0, -IREF])
+def test_iref_not_positive_fails(tmp_path, iref):
+    rows = [row[:2] + (iref,) + row[3:] for row in residue_rows()]
+    with pytest.raises(FigureError, match="IREF is"):
+        residue(tmp_path, rows)
+
+
+def test_missing_iref_column_fails(tmp_path):
+    for name, piece in pieces(residue_rows()).items():
+        names = RESIDUE_COLUMNS[:2] + RESIDUE_COLUMNS[3:]
+        write_table(tmp_path / name, names, [row[:2] + row[3:] for row in piece])
+    with pytest.raises(FigureError, match="no column i\\(vref\\)"):
         figures.residue_from_folder(tmp_path)
 
 
