@@ -25,7 +25,8 @@ THRESHOLD_BAND_A = 1e-9
 # Inputs this close to a sweep point count as that point, far below the 31.25 nA spacing.
 POINT_MATCH_A = 1e-9
 # Rows of one run whose IREF differs by more than this are not one sweep. The deck's rshunt
-# moves IREF by well under 1 pA from row to row.
+# moved IREF by at most 0.94 pA between the rows of an extracted run
+# (runs/adc_stage_supply_high.md).
 IREF_MATCH_A = 1e-10
 # A step starts where the input leaves its first value by more than this.
 STEP_DETECT_A = 1e-12
