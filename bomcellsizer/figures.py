@@ -23,6 +23,13 @@ RESIDUE_FILES = ("residue_high.txt", "residue_low.txt", "residue_near.txt")
 DECIDE_WINDOW_S = 3e-6
 DECIDE_FILES = {"up": "decide_up.txt", "down": "decide_down.txt"}
 
+RECOVER_WINDOW_S = 10e-6
+RECOVER_BAND_A = 8e-9
+# Each step writes its transient to smallstep_STEP.txt and its DC final to smallstep_STEP_final.txt.
+SMALLSTEP_STEPS = ("62n", "125n", "1969n", "4u", "4u_to_16n", "0_to_16n")
+# The DC final value must be solved at the transient's last input, which an ideal source sets.
+FINAL_INPUT_MATCH_A = 1e-12
+
 # Inputs this close to the threshold (2 IIN = IREF) have no ideal bit.
 THRESHOLD_BAND_A = 1e-9
 # Inputs this close to a sweep point count as that point, far below the 31.25 nA spacing.
@@ -234,7 +241,78 @@ def decide_from_folder(folder: str | Path) -> dict[str, float]:
     return figures
 
 
-BENCHES = {"residue": residue_from_folder, "decide": decide_from_folder}
+# Smallstep bench
+
+def final_output(table: dict[str, list[float]], source: str) -> tuple[float, float]:
+    """IIN and IOUT of the one row of a DC operating point."""
+    iin = column(table, "i(vin)", source)
+    iout = column(table, "i(vout)", source)
+    if len(iout) != 1:
+        raise FigureError(f"{source}: {len(iout)} rows, an operating point has one")
+    return iin[0], iout[0]
+
+
+def recover_time(table: dict[str, list[float]], final: float, source: str) -> float:
+    """Last time after the step at which |IOUT - final| > RECOVER_BAND_A, in seconds from the step."""
+    time = column(table, "time", source)
+    iin = column(table, "i(vin)", source)
+    iout = column(table, "i(vout)", source)
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise FigureError(f"{source}: time does not increase")
+
+    start = step_start(iin)
+    begin, end = time[start], time[start] + RECOVER_WINDOW_S
+    inside = [index for index, when in enumerate(time) if begin <= when < end]
+    window_time = [time[index] for index in inside] + [end]
+    error = [iout[index] - final for index in inside] + [value_at(time, iout, end) - final]
+
+    outside = [index for index, value in enumerate(error) if abs(value) > RECOVER_BAND_A]
+    if not outside:
+        raise FigureError(f"{source}: IOUT never leaves the {RECOVER_BAND_A * 1e9:g} nA band "
+                          f"after the step")
+    last = outside[-1]
+    if last == len(error) - 1:
+        raise FigureError(f"{source}: IOUT is {error[-1] * 1e9:.4g} nA from its DC final value "
+                          f"{RECOVER_WINDOW_S * 1e6:g} us after the step")
+
+    # The band edge on the side of the last excursion, by linear interpolation
+    edge = math.copysign(RECOVER_BAND_A, error[last])
+    fraction = (error[last] - edge) / (error[last] - error[last + 1])
+    crossing = window_time[last] + fraction * (window_time[last + 1] - window_time[last])
+    return crossing - begin
+
+
+def step_recover_time(folder: Path, step: str) -> float:
+    path = folder / f"smallstep_{step}.txt"
+    final_path = folder / f"smallstep_{step}_final.txt"
+    table = read_table(path)
+    final_iin, final_iout = final_output(read_table(final_path), final_path.name)
+    end_iin = column(table, "i(vin)", path.name)[-1]
+    if abs(end_iin - final_iin) > FINAL_INPUT_MATCH_A:
+        raise FigureError(f"{final_path.name}: IIN = {final_iin * 1e9:.6g} nA, the transient "
+                          f"ends at {end_iin * 1e9:.6g} nA")
+    return recover_time(table, final_iout, path.name)
+
+
+def smallstep_from_folder(folder: str | Path) -> dict[str, float]:
+    """Recover time of each step; any step without one fails them all, naming every such step."""
+    times = {}
+    failures = []
+    for step in SMALLSTEP_STEPS:
+        try:
+            times[step] = 1e6 * step_recover_time(Path(folder), step)
+        except FigureError as error:
+            failures.append(str(error))
+    if failures:
+        recovered = ", ".join(f"{step} in {value:.4g} us" for step, value in times.items())
+        raise FigureError("; ".join(failures) + (f" (recovered {recovered})" if recovered else ""))
+    figures = {f"recover_{step}_us": value for step, value in times.items()}
+    figures["recover_us"] = max(times.values())
+    return figures
+
+
+BENCHES = {"residue": residue_from_folder, "decide": decide_from_folder,
+           "smallstep": smallstep_from_folder}
 
 
 def format_figure(value: float) -> str:

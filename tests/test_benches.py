@@ -104,3 +104,22 @@ def test_powerup_with_wrong_decision_fails(tmp_path):
     outcome = run(tmp_path, "powerup", offset="-3u")
     assert isinstance(outcome, spice.SpiceError)
     assert "error_pct" in str(outcome)
+
+
+def test_smallstep_of_a_clean_stage(tmp_path):
+    result = figures(tmp_path, "smallstep")
+    # IOUT follows the 10 ns input ramp and is within 8 nA of a 10 nA step after 2 ns.
+    assert result["recover_62n_us"] == pytest.approx(0.002, abs=1e-4)
+    # Only the step down from 4 uA waits for D, which crosses VDD/2 after 69 ns.
+    assert 0.07 < result["recover_us"] < 0.09
+
+
+def test_smallstep_just_past_limit(tmp_path):
+    result = figures(tmp_path, "smallstep", delay="5.765u")
+    assert 4.0 < result["recover_us"] < 4.01
+
+
+def test_smallstep_that_never_recovers_fails(tmp_path):
+    outcome = run(tmp_path, "smallstep", delay="20u")
+    assert isinstance(outcome, spice.SpiceError)
+    assert "smallstep_4u_to_16n.txt: IOUT is" in str(outcome)

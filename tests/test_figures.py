@@ -1,3 +1,4 @@
+import math
 import tomllib
 from pathlib import Path
 
@@ -370,6 +371,181 @@ def test_missing_decide_file_fails(tmp_path):
         figures.decide_from_folder(tmp_path)
 
 
+# Smallstep
+
+SMALLSTEP_COLUMNS = ("time", "i(Vin)", "i(Vout)", "v(d)", "v(vdd)")
+# The operating point's table leads with its plot's first vector.
+FINAL_COLUMNS = ("vdd", "i(Vin)", "i(Vout)", "v(d)", "v(vdd)")
+SMALLSTEP_INPUTS = {
+    "62n": (62.5e-9, 67.5e-9),
+    "125n": (125e-9, 130e-9),
+    "1969n": (1.96875e-6, 1.97375e-6),
+    "4u": (4e-6, 3.995e-6),
+    "4u_to_16n": (4e-6, 15.625e-9),
+    "0_to_16n": (0.0, 15.625e-9),
+}
+
+
+def project_limit(row: str) -> float:
+    config = tomllib.loads((ROOT / "signoff/adc_stage.toml").read_text())
+    return next(spec["max"] for spec in config["spec"] if spec["name"] == row)
+
+
+def final_iout(final_iin: float) -> float:
+    return 2 * final_iin - IREF * (2 * final_iin > IREF)
+
+
+def smallstep_rows(start_iin, final_iin, error_of_time, stop=10.2e-6, step=5e-9):
+    """IOUT at its final value plus error_of_time, around an input step at STEP_AT."""
+    rows = []
+    for index in range(int(round(stop / step)) + 1):
+        time = index * step
+        fraction = min(max((time - STEP_AT) / 10e-9, 0.0), 1.0)
+        iin = start_iin + (final_iin - start_iin) * fraction
+        rows.append((time, iin, final_iout(final_iin) + error_of_time(time), 0.0, VDD))
+    return rows
+
+
+def settling(at):
+    """An error falling linearly from 16 nA to 0 within 100 ns, through 8 nA at `at` after the step."""
+    def error(time):
+        return 16e-9 * min(max((STEP_AT + at + 50e-9 - time) / 100e-9, 0.0), 1.0)
+    return error
+
+
+def write_smallstep(tmp_path, errors=None, stop=10.2e-6):
+    errors = errors or {}
+    for step, (start_iin, final_iin) in SMALLSTEP_INPUTS.items():
+        rows = smallstep_rows(start_iin, final_iin, errors.get(step, settling(1e-6)), stop)
+        write_table(tmp_path / f"smallstep_{step}.txt", SMALLSTEP_COLUMNS, rows)
+        write_table(tmp_path / f"smallstep_{step}_final.txt", FINAL_COLUMNS,
+                    [(VDD, final_iin, final_iout(final_iin), 0.0, VDD)])
+
+
+def smallstep(tmp_path, errors=None, stop=10.2e-6) -> dict:
+    write_smallstep(tmp_path, errors, stop)
+    return figures.smallstep_from_folder(tmp_path)
+
+
+def test_recover_measures_from_the_step(tmp_path):
+    result = smallstep(tmp_path, {"125n": settling(2.5e-6)})
+    assert result["recover_125n_us"] == pytest.approx(2.5, abs=1e-6)
+    assert result["recover_62n_us"] == pytest.approx(1.0, abs=1e-6)
+    assert result["recover_us"] == pytest.approx(2.5, abs=1e-6)
+    assert set(result) == {f"recover_{step}_us" for step in SMALLSTEP_INPUTS} | {"recover_us"}
+
+
+def test_recover_just_past_limit(tmp_path):
+    result = smallstep(tmp_path, {"4u_to_16n": settling(4.001e-6)})
+    assert result["recover_us"] == pytest.approx(4.001, abs=1e-6)
+    assert result["recover_us"] > project_limit("recover")
+
+
+def test_recover_just_inside_limit(tmp_path):
+    result = smallstep(tmp_path, {"4u_to_16n": settling(3.999e-6)})
+    assert result["recover_us"] == pytest.approx(3.999, abs=1e-6)
+    assert result["recover_us"] < project_limit("recover")
+
+
+@pytest.mark.parametrize("first, second", [(1.5e-6, 2.5e-6), (2.5e-6, 1.5e-6)])
+def test_recover_takes_worst_step_in_either_order(tmp_path, first, second):
+    result = smallstep(tmp_path, {"62n": settling(first), "0_to_16n": settling(second)})
+    assert result["recover_us"] == pytest.approx(2.5, abs=1e-6)
+
+
+def test_ringing_reports_last_excursion(tmp_path):
+    def ringing(time):
+        since = time - STEP_AT
+        amplitude = 20e-9 if since < 3e-6 else 5e-9
+        return amplitude * math.sin(2 * math.pi * 1e6 * since)
+    result = smallstep(tmp_path, {"1969n": ringing})
+    # The last time 20 nA sin(2 pi t / 1 us) is below -8 nA before 3 us
+    expected = 3 - math.asin(0.4) / (2 * math.pi)
+    assert result["recover_1969n_us"] == pytest.approx(expected, abs=1e-3)
+
+
+def test_slow_tail_counts_until_it_reaches_the_band(tmp_path):
+    tau = 3.3e-6 / math.log(10 / 8)
+    def tail(time):
+        since = time - STEP_AT
+        if since < 0.2e-6:
+            return 100e-9
+        return 10e-9 * math.exp(-(since - 0.2e-6) / tau)
+    result = smallstep(tmp_path, {"4u": tail})
+    # Still 5.2 nA from the DC final at the window's end, and still moving
+    assert result["recover_4u_us"] == pytest.approx(3.5, abs=1e-3)
+
+
+def test_step_that_never_settles_fails(tmp_path):
+    with pytest.raises(FigureError, match="from its DC final value 10 us after the step"):
+        smallstep(tmp_path, {"0_to_16n": lambda time: -31e-9 if time > STEP_AT else 0.0})
+
+
+def test_every_failing_step_is_named(tmp_path):
+    def never(time):
+        return -31e-9 if time > STEP_AT else 0.0
+    with pytest.raises(FigureError) as caught:
+        smallstep(tmp_path, {"62n": never, "0_to_16n": never, "125n": settling(2e-6)})
+    message = str(caught.value)
+    assert "smallstep_62n.txt: IOUT is -31 nA" in message
+    assert "smallstep_0_to_16n.txt: IOUT is -31 nA" in message
+    assert "(recovered 125n in 2 us, 1969n in 1 us, 4u in 1 us, 4u_to_16n in 1 us)" in message
+
+
+def test_late_departure_fails(tmp_path):
+    def departs(time):
+        return settling(1e-6)(time) + (20e-9 if time > STEP_AT + 9.9e-6 else 0.0)
+    with pytest.raises(FigureError, match="from its DC final value"):
+        smallstep(tmp_path, {"125n": departs})
+
+
+def test_output_that_never_leaves_the_band_fails(tmp_path):
+    with pytest.raises(FigureError, match="never leaves"):
+        smallstep(tmp_path, {"4u": lambda time: 0.0})
+
+
+def test_short_smallstep_window_fails(tmp_path):
+    with pytest.raises(FigureError, match="data end"):
+        smallstep(tmp_path, stop=9e-6)
+
+
+@pytest.mark.parametrize("suffix", ["", "_final"])
+def test_missing_smallstep_table_fails(tmp_path, suffix):
+    write_smallstep(tmp_path)
+    (tmp_path / f"smallstep_4u{suffix}.txt").unlink()
+    with pytest.raises(FigureError, match="cannot read"):
+        figures.smallstep_from_folder(tmp_path)
+
+
+def test_garbled_smallstep_table_fails(tmp_path):
+    write_smallstep(tmp_path)
+    path = tmp_path / "smallstep_125n.txt"
+    lines = path.read_text().splitlines()
+    lines[700] = lines[700][: len(lines[700]) // 2]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(FigureError, match="values for 5 columns"):
+        figures.smallstep_from_folder(tmp_path)
+
+
+@pytest.mark.parametrize("rows, message", [
+    ([], "no data rows"),
+    ([(VDD, 15.625e-9, 31.25e-9, 0.0, VDD)] * 2, "2 rows, an operating point has one"),
+    ([(VDD, 0.0, 0.0, 0.0, VDD)], "the transient ends at 15.625 nA"),
+])
+def test_missing_or_wrong_dc_final_fails(tmp_path, rows, message):
+    write_smallstep(tmp_path)
+    write_table(tmp_path / "smallstep_0_to_16n_final.txt", FINAL_COLUMNS, rows)
+    with pytest.raises(FigureError, match=message):
+        figures.smallstep_from_folder(tmp_path)
+
+
+def test_dc_final_without_iout_fails(tmp_path):
+    write_smallstep(tmp_path)
+    write_table(tmp_path / "smallstep_62n_final.txt", ("vdd", "i(Vin)"), [(VDD, 67.5e-9)])
+    with pytest.raises(FigureError, match="no column i\\(vout\\)"):
+        figures.smallstep_from_folder(tmp_path)
+
+
 # The post script
 
 def test_post_prints_figures(tmp_path, monkeypatch, capsys):
@@ -379,6 +555,15 @@ def test_post_prints_figures(tmp_path, monkeypatch, capsys):
     printed = capsys.readouterr().out.splitlines()
     assert "gain_error_pct = 0.25" in printed
     assert "bit_errors = 0" in printed
+
+
+def test_post_prints_every_step(tmp_path, monkeypatch, capsys):
+    write_smallstep(tmp_path, {"4u": settling(3e-6)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert figures.main(["smallstep"]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert "recover_us = 3" in printed
+    assert len(printed) == len(SMALLSTEP_INPUTS) + 1
 
 
 def test_post_fails_without_figures(tmp_path, monkeypatch, capsys):
