@@ -1,7 +1,7 @@
 smallstep: adc_stage recovery after small input steps and steps to a small input
 
-* With the default trapezoidal method the held IOUT node rings numerically by +/-60 nA at
-* 500 MHz, so the transients use Gear.
+* With the default trapezoidal method IOUT alternates by up to +/-60 nA from one 5 ns time step to
+* the next after the step from 4 uA to 15.625 nA (runs/adc_stage_gear.md), so the transients use Gear.
 .options method=gear
 
 * IIN comes as from a previous stage, through 100 fF and a clamp to VDD.
@@ -76,7 +76,7 @@ wrdata smallstep_4u_to_16n_final.txt i(Vin) i(Vout) v(d) v(vdd)
 tran 1n 10.2u 0 5n
 wrdata smallstep_4u_to_16n.txt i(Vin) i(Vout) v(d) v(vdd)
 
-* 0 to 15.625 nA, last, because its start at IIN = 0 has found no operating point before
+* 0 to 15.625 nA, last, because an operating point at IIN = 0 may not be found, which ends the run
 alterparam iin_from=0
 alterparam iin_to=15.625n
 reset
