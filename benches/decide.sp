@@ -2,6 +2,8 @@ decide: adc_stage decision after input steps to 2 IIN - IREF = +15.625 nA and -1
 
 * IIN comes as from a previous stage, through 100 fF and a clamp to VDD.
 * xti=0 eg=0 keep the clamp's leakage at 1 pA up to 125 C, where the default diode leaks milliamperes.
+* Gear integration, because with the trapezoidal default the held IOUT node rings numerically.
+.options method=gear
 .model dclamp d(is=1e-12 n=0.5 xti=0 eg=0)
 .param iin_from=0 iin_to=2.0078125u
 

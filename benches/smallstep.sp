@@ -37,7 +37,7 @@ set numdgt=12
 * +5 nA at 62.5 nA
 op
 wrdata smallstep_62n_final.txt i(Vin) i(Vout) v(d) v(vdd)
-tran 1n 10.2u 0 5n
+tran 2n 10.2u 0 10n
 wrdata smallstep_62n.txt i(Vin) i(Vout) v(d) v(vdd)
 
 * +5 nA at 0.125 uA
@@ -46,7 +46,7 @@ alterparam iin_to=130n
 reset
 op
 wrdata smallstep_125n_final.txt i(Vin) i(Vout) v(d) v(vdd)
-tran 1n 10.2u 0 5n
+tran 2n 10.2u 0 10n
 wrdata smallstep_125n.txt i(Vin) i(Vout) v(d) v(vdd)
 
 * +5 nA at 2 uA - 31.25 nA
@@ -55,7 +55,7 @@ alterparam iin_to=1.97375u
 reset
 op
 wrdata smallstep_1969n_final.txt i(Vin) i(Vout) v(d) v(vdd)
-tran 1n 10.2u 0 5n
+tran 2n 10.2u 0 10n
 wrdata smallstep_1969n.txt i(Vin) i(Vout) v(d) v(vdd)
 
 * -5 nA at 4 uA, which keeps IIN in range
@@ -64,7 +64,7 @@ alterparam iin_to=3.995u
 reset
 op
 wrdata smallstep_4u_final.txt i(Vin) i(Vout) v(d) v(vdd)
-tran 1n 10.2u 0 5n
+tran 2n 10.2u 0 10n
 wrdata smallstep_4u.txt i(Vin) i(Vout) v(d) v(vdd)
 
 * 4 uA to 15.625 nA
@@ -73,7 +73,7 @@ alterparam iin_to=15.625n
 reset
 op
 wrdata smallstep_4u_to_16n_final.txt i(Vin) i(Vout) v(d) v(vdd)
-tran 1n 10.2u 0 5n
+tran 2n 10.2u 0 10n
 wrdata smallstep_4u_to_16n.txt i(Vin) i(Vout) v(d) v(vdd)
 
 * 0 to 15.625 nA, last, because an operating point at IIN = 0 may not be found, which ends the run
@@ -82,7 +82,7 @@ alterparam iin_to=15.625n
 reset
 op
 wrdata smallstep_0_to_16n_final.txt i(Vin) i(Vout) v(d) v(vdd)
-tran 1n 10.2u 0 5n
+tran 2n 10.2u 0 10n
 wrdata smallstep_0_to_16n.txt i(Vin) i(Vout) v(d) v(vdd)
 .endc
 .end

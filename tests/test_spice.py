@@ -214,3 +214,17 @@ def test_control_block_pattern_finds_a_block_without_the_line():
     blocks = CONTROL.findall(deck())
     assert len(blocks) == 1
     assert "set num_threads=1" not in blocks[0]
+
+
+TRANSIENT = re.compile(r"^\s*tran\b", re.MULTILINE | re.IGNORECASE)
+TRANSIENT_DECKS = [path for path in sorted((ROOT / "benches").glob("*.sp")) if TRANSIENT.search(path.read_text())]
+
+
+def test_transient_decks_are_found():
+    assert {path.name for path in TRANSIENT_DECKS} >= {"decide.sp", "powerup.sp", "smallstep.sp"}
+
+
+@pytest.mark.parametrize("path", TRANSIENT_DECKS, ids=lambda path: path.name)
+def test_every_transient_deck_integrates_with_gear(path):
+    options = re.findall(r"^\.options?\s+(.*)$", path.read_text(), re.MULTILINE | re.IGNORECASE)
+    assert any(re.search(r"\bmethod\s*=\s*gear\b", line, re.IGNORECASE) for line in options)
