@@ -147,6 +147,52 @@ Second review
      - None yet, because the loop bench is not written.
      - The loop bench must run over IIN from 0.25 to 4 uA on both sides of the threshold and report the worst over loops and inputs. Listed in the reasons of adc_stage:spec:loop_gain and adc_stage:spec:phase_margin.
 
+Review of the stage as built
+----------------------------
+
+The architecture's design review added DR16 to DR20 after the first stage landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 13 30 7 25 25
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - DR16
+     - Both mirror loops go unstable at small input currents
+     - At tt, IIN = 62.5 nA, a 5 nA step grows into a relaxation oscillation, and at 0.125 uA a step rings with a 1 us period and needs 7.4 us to reach 8 nA. At IIN = 0 the input node has no DC point, so the decide deck needs ngspice's transient fallback.
+     - high
+     - None in the signed-off design yet. A keep-alive of IREF/16 into IIN with its removal at IOUT and at the comparator held every small step at all five corners within 1.8 us on the schematic and gave an operating point at IIN = 0, but it was not taken over, because two of 200 extracted mismatch samples then found no operating point and the step from 4 uA to 15.625 nA still did not recover (runs/adc_stage_keepalive.md).
+     - benches/smallstep.sp and the stretch row recover of signoff/adc_stage.toml, which fail at every corner (runs/adc_stage_smallstep.md). tests/test_figures.py holds the recover figure (a case just past 4 us, unequal steps in both orders, a waveform that never settles).
+   * - DR17
+     - The A2 loop nearly oscillates at ss_hot, so settling fails
+     - After a step from 0 to 4 uA IOUT last leaves the 8 nA band 6.15 us later, and a 50 nA step at full scale rings at 5.4 MHz with a damping ratio near 0.04, because A2's crossover lies above gm(MPTA)/C(G2).
+     - high
+     - None in the signed-off design yet. The keep-alive study lowered A2's tail to IREF/8 and raised its Miller capacitor and nulling resistor, and the -5 nA step at 4 uA then recovered at ss_hot in 0.43 us after extraction.
+     - The -5 nA step at 4 uA of benches/smallstep.sp, 1.29 us at ss_hot on the schematic (runs/adc_stage_smallstep.md). The settle and loop benches are not written yet (adc_stage:spec:settling, adc_stage:spec:phase_margin).
+   * - DR18
+     - The matching budget leaves out the IREF subtraction copy
+     - Just above the threshold an error of the IREF copy is multiplied by IREF/IIN, about 2, and the eight 1 x 10 um units give about 3.5 % at 3 sigma there.
+     - high
+     - None yet. The Pelgrom estimate at the near point comes with the optimiser.
+     - The Monte Carlo row adc_stage:spec:mc_gain_error, -15.9 % at 3 sigma at ff_cold, pending.
+   * - DR19
+     - The supply row fails when IREF is 10 % high
+     - Every bias branch copies IREF and the full scale equals IREF, so at IREF = IIN = 4.4 uA the stage draws 15.41 uA at tt and 15.45 uA at ff_cold.
+     - high
+     - None in the signed-off design yet. The keep-alive study, with a = 1/4 and smaller A2 and A3 tails, drew 14.69 uA at ff_cold after extraction.
+     - The residue deck takes IREF as a parameter, and the stretch row supply_high of signoff/adc_stage.toml runs it at 4.4 uA at every corner (runs/adc_stage_supply_high.md). tests/test_figures.py reads a sweep at 4.4 uA and fails on an IREF that differs between rows.
+   * - DR20
+     - The held IOUT node rings numerically with trapezoidal integration
+     - With the default method IOUT alternates by up to 60 nA from one time step to the next after a step from 4 uA to 15.625 nA, which a settling measurement reads as a real miss.
+     - medium
+     - Every transient deck sets .options method=gear.
+     - runs/adc_stage_gear.md (one step under both methods) and tests/test_spice.py test_every_transient_deck_integrates_with_gear.
+
 Findings of the stage as built
 ------------------------------
 
@@ -165,7 +211,7 @@ Findings of the stage as built
      - On the extracted stage at tt (ngspice 45), points 0 to 8 of the residue sweep converge from the previous point. The point where D flips (2.03125 to 1.96875 uA) fails from the previous point, and the restart from zero fails in dynamic gmin, true gmin and source stepping. Uncapped runs converged at two corners of five after 327 and 655 s (runs/adc_stage_bench_extracted.md at f933dd4), and in CI every capped residue run was cut off, so gain_error, decision_errors, supply and both Monte Carlo rows had no figure.
      - high
      - benches/residue.sp is three DC runs that never cross the decision (4 uA down to 2.03125 uA with D high, 1.5 uA down to 0 with D low, 1.75 uA up to 2 uA with D low), each from its own operating point, with .options klu and a 1e13 ohm shunt at every node. bomcellsizer/figures.py reads the three tables as one sweep. About one mismatch sample in ten still found no operating point (17 and 19 of 200 in two signoff runs) until the supply rails were redrawn (R9).
-     - tests/test_figures.py (the split tables read as one sweep, and a missing piece, a repeated point and a garbled line each fail) runs/adc_stage_residue_split.md (the split against the full sweep on the schematic at five corners, and the solver changes tried on the failing samples), and the signoff run's report.json, with figures for the five nominal residue runs and for 181 to 183 of the 200 samples.
+     - tests/test_figures.py (the split tables read as one sweep, and a missing piece, a repeated point and a garbled line each fail), runs/adc_stage_residue_split.md (the split against the full sweep on the schematic at five corners, and the solver changes tried on the failing samples), and the signoff run's report.json, with a figure for every one of the 205 residue runs since R9.
    * - R9
      - The supply wiring shifts the extracted gain error and makes the residue solve fragile
      - Each supply source reached a 0.3 um Metal3 track in its channel through a 0.2 um stub, and the tracks met the tap ring at one via stack. The extracted sources of the four signal mirror legs sat 42 to 76 ohm from their pin on average, the gain error at 0.25 uA rose by 0.25 % after extraction, and 17 of 200 mismatch samples found no operating point in the signoff run of f03e394.
