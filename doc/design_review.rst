@@ -173,7 +173,7 @@ The architecture's design review added DR16 to DR20 after the first stage landed
      - After a step from 0 to 4 uA IOUT last leaves the 8 nA band 6.15 us later, and a 50 nA step at full scale rings at 5.4 MHz with a damping ratio near 0.04, because A2's crossover lies above gm(MPTA)/C(G2).
      - high
      - None in the signed-off design yet. The keep-alive study lowered A2's tail to IREF/8 and raised its Miller capacitor and nulling resistor, and the -5 nA step at 4 uA then recovered at ss_hot in 0.43 us after extraction.
-     - The -5 nA step at 4 uA of benches/smallstep.sp, 1.29 us at ss_hot on the schematic (runs/adc_stage_smallstep.md). The settle and loop benches are not written yet (adc_stage:spec:settling, adc_stage:spec:phase_margin).
+     - The -5 nA step at 4 uA of benches/smallstep.sp, 1.14 us at ss_hot on the schematic (runs/adc_stage_smallstep.md). The settle and loop benches are not written yet (adc_stage:spec:settling, adc_stage:spec:phase_margin).
    * - DR18
      - The matching budget leaves out the IREF subtraction copy
      - Just above the threshold an error of the IREF copy is multiplied by IREF/IIN, about 2, and the eight 1 x 10 um units give about 3.5 % at 3 sigma there.
