@@ -1,14 +1,17 @@
-"""The residue and decide decks, run through the project's runner on a behavioural stage."""
+"""The bench decks, run through the project's runner on a behavioural stage and on the stage itself."""
 
+import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from bomcellsizer import evaluate, spice
+from bomcellsizer import design, evaluate, spice
 
 pytestmark = pytest.mark.sim
 
-CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases"
 DEFAULTS = "offset=0 gain=2 delay=100n quiescent=5u"
 
 
@@ -123,3 +126,28 @@ def test_smallstep_that_never_recovers_fails(tmp_path):
     outcome = run(tmp_path, "smallstep", delay="20u")
     assert isinstance(outcome, spice.SpiceError)
     assert "smallstep_4u_to_16n.txt: IOUT is" in str(outcome)
+
+
+def test_residue_gain_error_of_a_wide_output_unit_against_the_hand_figure(tmp_path):
+    """The planted wide output unit, simulated on the schematic, against 200 (k - 1) %."""
+    sizing = tmp_path / "designs/adc_stage/sizing.toml"
+    sizing.parent.mkdir(parents=True)
+    sizing.write_text((ROOT / "designs/adc_stage/sizing.toml").read_text())
+    patch = ROOT / "tests/faults/mirror_output_wide.patch"
+    done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+    widths = tomllib.loads(sizing.read_text())["unit"]
+    k = widths["pmos_output"]["w"] / widths["pmos"]["w"]
+    assert k == pytest.approx(2.2)
+    netlist = tmp_path / "adc_stage.spice"
+    design.write_netlist("adc_stage", sizing, netlist)
+    [(_, _, outcome)] = evaluate.evaluate("adc_stage", ["residue"], ["tt"], netlist, workers=1,
+                                          runs=tmp_path / "runs")
+    if isinstance(outcome, spice.SpiceError):
+        raise outcome
+
+    # IOUT = 2 k IIN less the subtraction, so 100 (2 IIN - D IREF - IOUT) / IIN = -200 (k - 1).
+    hand = -200 * (k - 1)
+    simulated = outcome.figures["gain_error_signed_pct"]
+    assert 1 / 1.4 < simulated / hand < 1.4
