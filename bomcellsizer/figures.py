@@ -220,6 +220,13 @@ def value_at(time: list[float], values: list[float], when: float) -> float:
     raise FigureError(f"the data end at {time[-1] * 1e6:.6g} us, before {when * 1e6:.6g} us")
 
 
+def window(time: list[float], values: list[float], begin: float, end: float) -> tuple[list[float], list[float]]:
+    """The samples from begin up to end, closed by the value interpolated at end."""
+    inside = [index for index, when in enumerate(time) if begin <= when < end]
+    return ([time[index] for index in inside] + [end],
+            [values[index] for index in inside] + [value_at(time, values, end)])
+
+
 def decision_time(table: dict[str, list[float]], source: str) -> float:
     """Last crossing of VDD/2 by D within the window after the step, in seconds from the step."""
     time = column(table, "time", source)
@@ -242,9 +249,7 @@ def decision_time(table: dict[str, list[float]], source: str) -> float:
     if (final > threshold) != high:
         raise FigureError(f"{source}: D ends {'low' if high else 'high'} at {final:.4g} V, "
                           f"the ideal bit is {int(high)}")
-    inside = [index for index, when in enumerate(time) if begin <= when <= end]
-    window_time = [time[index] for index in inside] + [end]
-    window_d = [d[index] for index in inside] + [final]
+    window_time, window_d = window(time, d, begin, end)
     found = crossings(window_time, window_d, threshold)
     if not found:
         raise FigureError(f"{source}: D does not cross VDD/2 after the step")
@@ -281,9 +286,8 @@ def recover_time(table: dict[str, list[float]], final: float, source: str) -> fl
 
     start = step_start(iin)
     begin, end = time[start], time[start] + RECOVER_WINDOW_S
-    inside = [index for index, when in enumerate(time) if begin <= when < end]
-    window_time = [time[index] for index in inside] + [end]
-    error = [iout[index] - final for index in inside] + [value_at(time, iout, end) - final]
+    window_time, window_iout = window(time, iout, begin, end)
+    error = [value - final for value in window_iout]
 
     outside = [index for index, value in enumerate(error) if abs(value) > RECOVER_BAND_A]
     if not outside:

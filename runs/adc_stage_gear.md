@@ -2,7 +2,7 @@
 
 benches/smallstep.sp integrates with Gear (`.options method=gear`). To see what that changes, the deck as the project's runner rendered it for the schematic at tt at commit ce1562d was run twice. The rendered deck is build/runs/adc_stage/smallstep/tt/run.sp after `python3 -m bomcellsizer bench adc_stage smallstep --jobs 5 --record runs/adc_stage_smallstep.md`. Each copy ran in its own folder beside the runner's .spiceinit with `PDK=ihp-sg13g2 SPICE_USERINIT_DIR=. ngspice -b run.sp`, once as rendered and once with the `.options method=gear` line deleted, which leaves ngspice's default trapezoidal method. Both runs ran all six steps with the deck's 5 ns maximum time step. The recover times come from `bomcellsizer.figures.step_recover_time` on each folder.
 
-The brief names the +5 nA step at 2 uA - 31.25 nA and the -5 nA step at 4 uA. Those two steps give the same recover time under both methods within 3 ns, and neither shows ringing. The numerical ringing is on the step from 4 uA to 15.625 nA, so the table has every step.
+The comparison was first planned on the +5 nA step at 2 uA - 31.25 nA and the -5 nA step at 4 uA. Those two steps give the same recover time under both methods within 3 ns, and neither shows ringing. The numerical ringing is on the step from 4 uA to 15.625 nA, so the table has every step.
 
 | step | recover, Gear (us) | recover, trapezoidal (us) | IOUT from 1 to 10 us after the step, Gear (nA) | the same, trapezoidal (nA) | DC final IOUT (nA) |
 |---|---|---|---|---|---|

@@ -37,7 +37,7 @@ The mean resistance from a unit's source pin to its rail's pin, from the railshi
 
 In Magic's own netlist of the new layout, each of these 22 source pins has exactly one resistor, 6.26 ohm on the nMOS units and 6.23 ohm on the pMOS units, to the Metal1 of its strip. These are the PCell's own source contacts, which no wiring can lower. The pins were followed from build/extracted/adc_stage.spice to that netlist by a short script outside the repository. The old drawing had the same contacts, which Magic lumped with the stub and the two vias into a first resistor of 24.4 to 28.1 ohm. Less the contacts, the wiring falls 26 to 54 times, and with them 5.5 to 10 times.
 
-Of the 1.3 to 1.4 ohm left, the pin's 13.1 um of 2 um Metal3 across the 20 spine columns to the trunk is 0.58 ohm by hand. The way from pin to trunk carries the whole supply current and moves every source of a rail alike, 13.3 uV on VSS and -5.4 uV on VDD at IIN = 0.25 uA.
+Of the 1.3 to 1.4 ohm left, the pin's 13.1 um of 2 um Metal3 across the 20 spine columns to the trunk is 0.58 ohm from its sheet resistance and its squares. The way from pin to trunk carries the whole supply current and moves every source of a rail alike, 13.3 uV on VSS and -5.4 uV on VDD at IIN = 0.25 uA.
 
 Magic gives the tap diffusion no resistance and joins all contacts of a ring at one node (runs/adc_stage_extraction.md), so in the extraction the strapped sources meet at that node through their own contacts, and the rails carry little current. On silicon the 0.78 um p-tap Metal1 alone would give about 8 ohm along 60 um of strip at 0.11 ohm a square, and the rails with their via stacks run beside it.
 
