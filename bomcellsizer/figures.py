@@ -227,18 +227,23 @@ def window(time: list[float], values: list[float], begin: float, end: float) -> 
             [values[index] for index in inside] + [value_at(time, values, end)])
 
 
+def after_step(table: dict[str, list[float]], source: str, length: float) -> tuple[list[float], float, float]:
+    """Time, and the start and end of the window of length after the input steps."""
+    time = column(table, "time", source)
+    iin = column(table, "i(vin)", source)
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise FigureError(f"{source}: time does not increase")
+    begin = time[step_start(iin)]
+    return time, begin, begin + length
+
+
 def decision_time(table: dict[str, list[float]], source: str) -> float:
     """Last crossing of VDD/2 by D within the window after the step, in seconds from the step."""
-    time = column(table, "time", source)
+    time, begin, end = after_step(table, source, DECIDE_WINDOW_S)
     iin = column(table, "i(vin)", source)
     iref = column(table, "i(vref)", source)
     d = column(table, "v(d)", source)
     vdd = column(table, "v(vdd)", source)
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise FigureError(f"{source}: time does not increase")
-
-    start = step_start(iin)
-    begin, end = time[start], time[start] + DECIDE_WINDOW_S
     threshold = value_at(time, vdd, end) / 2
     excess = 2 * iin[-1] - iref[-1]
     if abs(excess) < THRESHOLD_BAND_A:
@@ -278,14 +283,8 @@ def final_output(table: dict[str, list[float]], source: str) -> tuple[float, flo
 
 def recover_time(table: dict[str, list[float]], final: float, source: str) -> float:
     """Last time after the step at which |IOUT - final| > RECOVER_BAND_A, in seconds from the step."""
-    time = column(table, "time", source)
-    iin = column(table, "i(vin)", source)
+    time, begin, end = after_step(table, source, RECOVER_WINDOW_S)
     iout = column(table, "i(vout)", source)
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise FigureError(f"{source}: time does not increase")
-
-    start = step_start(iin)
-    begin, end = time[start], time[start] + RECOVER_WINDOW_S
     window_time, window_iout = window(time, iout, begin, end)
     error = [value - final for value in window_iout]
 
