@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import re
+import subprocess
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -167,3 +168,15 @@ def evaluate(block: str, bench_names: list[str], corner_names: list[str] | None 
     jobs = [job(block, bench, corner, netlist, config, root, runs) for bench, corner in cases]
     outcomes = spice.run_many(jobs, workers)
     return [(bench.name, corner, outcome) for (bench, corner), outcome in zip(cases, outcomes)]
+
+
+def commit_name(root: Path = ROOT) -> str:
+    """The checked-out commit, and whether the tree differs from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise ConfigError(f"{root}: no git commit to name in the record ({error})") from None
+    return f"{head} with uncommitted changes" if changed else head

@@ -57,7 +57,7 @@ def test_bench_with_a_failed_run_fails(tmp_path, capsys):
 
 def test_commit_name_outside_a_repository_fails(tmp_path):
     with pytest.raises(evaluate.ConfigError, match="no git commit"):
-        cli.commit_name(tmp_path)
+        evaluate.commit_name(tmp_path)
 
 
 def test_size_says_the_optimiser_is_missing():
