@@ -1,8 +1,10 @@
 residue: adc_stage DC residue transfer, decisions and supply current
 
-* The sweep is three DC runs, none of which crosses the decision, each from its own operating
+* The sweep is five DC runs, none of which crosses the decision, each from its own operating
 * point. On the extracted stage the step across the decision failed in every continuation
-* method ngspice has, while each side converged from a fresh operating point.
+* method ngspice has, while each side converged from a fresh operating point. The three points
+* next to IREF/2 run alone, because a mismatch sample's own decision may lie between any two
+* of them.
 * rshunt puts 1e13 ohm from every node to ground, at most 0.33 pA a node. Without it the
 * operating point failed in 36 of 200 extracted mismatch samples, all of which converged once
 * the source and drain junctions were taken out, so the junction and internal model nodes need
@@ -17,17 +19,17 @@ residue: adc_stage DC residue transfer, decisions and supply current
 Vdut vdd 0 {vdd}
 
 * stimulus, IIN by point index, in sixteenths of IREF
-* 0 to 8, D high: IREF down to IREF/2 + 31.25 nA
-* 9 to 15, D low: 6/16 of IREF down to 0
-* 16 to 18, D low: 7/16 of IREF up to IREF/2, where the comparator sits at its trip point
+* 0 to 7, D high: IREF down to 9/16 of IREF
+* 8, 9 and 10: IREF/2 + 31.25 nA, IREF/2, where the comparator sits at its trip point, and IREF/2 - 31.25 nA
+* 11 to 18, D low: 7/16 of IREF down to 0
 .param iref=4u
 Vpoint point 0 dc 0
 Bin 0 iin_src i = pwl(v(point),
 + 0, {iref}, 1, {iref*15/16}, 2, {iref*14/16}, 3, {iref*13/16}, 4, {iref*12/16},
-+ 5, {iref*11/16}, 6, {iref*10/16}, 7, {iref*9/16}, 8, {iref/2+31.25n},
-+ 9, {iref*6/16}, 10, {iref*5/16}, 11, {iref*4/16}, 12, {iref*3/16}, 13, {iref*2/16},
-+ 14, {iref/16}, 15, 0,
-+ 16, {iref*7/16}, 17, {iref/2-31.25n}, 18, {iref/2})
++ 5, {iref*11/16}, 6, {iref*10/16}, 7, {iref*9/16},
++ 8, {iref/2+31.25n}, 9, {iref/2}, 10, {iref/2-31.25n},
++ 11, {iref*7/16}, 12, {iref*6/16}, 13, {iref*5/16}, 14, {iref*4/16}, 15, {iref*3/16},
++ 16, {iref*2/16}, 17, {iref/16}, 18, 0)
 Vin iin_src iin dc 0
 Cin iin 0 100f
 Dclamp iin vdd dclamp
@@ -50,13 +52,19 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 
-dc Vpoint 0 8 1
+dc Vpoint 0 7 1
 wrdata residue_high.txt i(Vin) i(Vref) i(Vout) v(d) v(vdd) i(Vdut)
 
-dc Vpoint 9 15 1
-wrdata residue_low.txt i(Vin) i(Vref) i(Vout) v(d) v(vdd) i(Vdut)
+dc Vpoint 8 8 1
+wrdata residue_just_above.txt i(Vin) i(Vref) i(Vout) v(d) v(vdd) i(Vdut)
 
-dc Vpoint 16 18 1
-wrdata residue_near.txt i(Vin) i(Vref) i(Vout) v(d) v(vdd) i(Vdut)
+dc Vpoint 9 9 1
+wrdata residue_half.txt i(Vin) i(Vref) i(Vout) v(d) v(vdd) i(Vdut)
+
+dc Vpoint 10 10 1
+wrdata residue_just_below.txt i(Vin) i(Vref) i(Vout) v(d) v(vdd) i(Vdut)
+
+dc Vpoint 11 18 1
+wrdata residue_low.txt i(Vin) i(Vref) i(Vout) v(d) v(vdd) i(Vdut)
 .endc
 .end

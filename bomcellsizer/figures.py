@@ -15,7 +15,8 @@ from pathlib import Path
 
 NEAR_OFFSET_A = 31.25e-9
 # Pieces of the sweep, none of which crosses the decision
-RESIDUE_FILES = ("residue_high.txt", "residue_low.txt", "residue_near.txt")
+RESIDUE_FILES = ("residue_high.txt", "residue_just_above.txt", "residue_half.txt", "residue_just_below.txt",
+                 "residue_low.txt")
 
 DECIDE_WINDOW_S = 3e-6
 DECIDE_FILES = {"up": "decide_up.txt", "down": "decide_down.txt"}

@@ -51,12 +51,9 @@ def residue_rows(errors=None, supplies=None, decisions=None, iref=IREF):
 
 
 def pieces(rows, iref=IREF) -> dict[str, list]:
-    """The rows split as the deck's three DC runs split them."""
-    near_inputs = [round(iin * 1e9, 3) for iin in (iref * 7 / 16, iref / 2 - 31.25e-9, iref / 2)]
-    near = [row for row in rows if round(row[1] * 1e9, 3) in near_inputs]
-    high = [row for row in rows if row[1] > iref / 2 + 10e-9]
-    low = [row for row in rows if row not in near and row not in high]
-    return dict(zip(figures.RESIDUE_FILES, (high, low, near)))
+    """The rows of residue_rows split as the deck's five DC runs split them, by position."""
+    high, half, low = rows[16:8:-1], [rows[8]], rows[7::-1]
+    return dict(zip(figures.RESIDUE_FILES, (high, [rows[18]], half, [rows[17]], low)))
 
 
 def write_pieces(tmp_path, split) -> None:
@@ -153,17 +150,19 @@ def test_threshold_point_has_no_ideal_bit(tmp_path):
 
 
 def test_missing_point_fails(tmp_path):
-    rows = residue_rows()
-    del rows[5]
+    split = pieces(residue_rows())
+    del split["residue_low.txt"][5]
+    write_pieces(tmp_path, split)
     with pytest.raises(FigureError, match="found 0 times"):
-        residue(tmp_path, rows)
+        figures.residue_from_folder(tmp_path)
 
 
 def test_repeated_point_fails(tmp_path):
-    rows = residue_rows()
-    rows[17] = rows[16]
+    split = pieces(residue_rows())
+    split["residue_high.txt"].append(split["residue_high.txt"][0])
+    write_pieces(tmp_path, split)
     with pytest.raises(FigureError, match="found 2 times"):
-        residue(tmp_path, rows)
+        figures.residue_from_folder(tmp_path)
 
 
 def test_missing_file_fails(tmp_path):
@@ -245,7 +244,7 @@ def test_iref_differing_between_rows_fails(tmp_path, index, iref):
 @pytest.mark.parametrize("first, second", [(IREF, HIGH_IREF), (HIGH_IREF, IREF)])
 def test_pieces_at_two_irefs_fail(tmp_path, first, second):
     split = pieces(residue_rows(iref=first), first)
-    split["residue_near.txt"] = pieces(residue_rows(iref=second), second)["residue_near.txt"]
+    split["residue_half.txt"] = pieces(residue_rows(iref=second), second)["residue_half.txt"]
     write_pieces(tmp_path, split)
     with pytest.raises(FigureError, match="IREF differs between rows"):
         figures.residue_from_folder(tmp_path)
@@ -277,11 +276,11 @@ def test_missing_iref_column_fails(tmp_path):
         figures.residue_from_folder(tmp_path)
 
 
-# Sweep in three pieces
+# Sweep in five pieces
 
 def test_pieces_read_as_one_sweep(tmp_path):
     split = pieces(residue_rows(errors={250.0: -0.3, 1968.75: 0.2}, supplies={4000.0: 14.2e-6}))
-    assert [len(rows) for rows in split.values()] == [9, 7, 3]
+    assert [len(rows) for rows in split.values()] == [8, 1, 1, 1, 8]
     write_pieces(tmp_path, split)
     result = figures.residue_from_folder(tmp_path)
     assert result["gain_error_signed_pct"] == pytest.approx(-0.3)
@@ -305,7 +304,7 @@ def test_missing_piece_fails(tmp_path, name):
 
 def test_point_repeated_across_pieces_fails(tmp_path):
     split = pieces(residue_rows())
-    split["residue_low.txt"].append(split["residue_near.txt"][0])
+    split["residue_low.txt"].append(split["residue_half.txt"][0])
     write_pieces(tmp_path, split)
     with pytest.raises(FigureError, match="found 2 times"):
         figures.residue_from_folder(tmp_path)
@@ -313,7 +312,7 @@ def test_point_repeated_across_pieces_fails(tmp_path):
 
 def test_garbled_line_in_a_piece_fails(tmp_path):
     write_pieces(tmp_path, pieces(residue_rows()))
-    path = tmp_path / "residue_near.txt"
+    path = tmp_path / "residue_low.txt"
     lines = path.read_text().splitlines()
     lines[2] = lines[2][: len(lines[2]) // 2]
     path.write_text("\n".join(lines) + "\n")
