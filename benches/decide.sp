@@ -24,9 +24,8 @@ Ehold iout 0 xdut.vx 0 1
 
 .control
 set num_threads=1
-* At zero input Newton, gmin and source stepping found no operating point, so a step may
-* start from 50 us of transient from rest instead, as in the residue bench.
-optran 1 1 1 100n 50u 0
+* An operating point that does not converge fails the run, with no fallback to a transient one.
+optran 1 1 1 0 1u 0
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

@@ -133,6 +133,13 @@ def _size(sizing: dict, key: str, kind: str) -> Size:
     return Size(w, l, stack)
 
 
+def _copy(unit: Size, base: int, ratio: float, key: str) -> tuple[Size, int]:
+    """Units in parallel for a ratio of at least one unit, a series stack of units below it."""
+    if ratio * base >= 1:
+        return unit, _ratio_count(base, ratio, key)
+    return Size(unit.w, unit.l, unit.stack * _ratio_count(1, 1 / (ratio * base), key)), 1
+
+
 def _ratio_count(base: int, ratio: float, key: str) -> int:
     count = base * ratio
     if abs(count - round(count)) > 1e-9 or round(count) < 1:
@@ -202,10 +209,13 @@ def _compensation(build: _Builder, sizing: dict, name: str, gate: str, drain: st
 def stage_circuit(sizing: dict) -> Circuit:
     a = _number(sizing, "stage.a")
     c = _number(sizing, "stage.c")
+    keepalive = _number(sizing, "stage.keepalive")
     if not 0 < a <= 1:
         raise SizingError(f"key stage.a = {a} must lie in (0, 1]")
     if not 0 < c <= 0.5:
         raise SizingError(f"key stage.c = {c} must lie in (0, 0.5]")
+    if not 0 < keepalive <= 0.25:
+        raise SizingError(f"key stage.keepalive = {keepalive} must lie in (0, 0.25]")
 
     n_unit = _size(sizing, "unit.nmos", "nmos")
     p_unit = _size(sizing, "unit.pmos", "pmos")
@@ -241,9 +251,20 @@ def stage_circuit(sizing: dict) -> Circuit:
     _compensation(build, sizing, "A3", "G3", "IREF")
     build.add("MNSU", "nmos", "G3", "IREF", "IREF", _size(sizing, "startup", "nmos"), "startup")
 
-    # pMOS bias for the A1 tail and the starved inverters
-    build.add("MNPB", "nmos", "PB", "G3", "VSS", _size(sizing, "bias.reference_n", "nmos"), "bias")
+    # keep-alive removal, twice the keep-alive from IOUT and 2c times it from the comparator node
+    size, units = _copy(n_unit, n_input, 2 * keepalive, "stage.keepalive")
+    build.add("MNKO", "nmos", "IOUT", "G3", "VSS", size, "mirror_n_ref", units)
+    size, units = _copy(n_unit, n_input, 2 * c * keepalive, "stage.keepalive")
+    build.add("MNKC", "nmos", "CMP", "G3", "VSS", size, "mirror_n_ref", units)
+
+    # pMOS bias for the A1 tail and the starved inverters, its nMOS drain cascoded to VX
+    build.add("MNPB", "nmos", "PBD", "G3", "VSS", _size(sizing, "bias.reference_n", "nmos"), "bias")
+    build.add("MNPBC", "nmos", "PB", "VG", "PBD", _size(sizing, "bias.cascode", "nmos"), "bias")
     build.add("MPPB", "pmos", "PB", "PB", "VDD", _size(sizing, "bias.reference_p", "pmos"), "bias")
+
+    # VG comes from a PB copy, so PB and VG can rest dead together. MPPBU bridges the cascode
+    # until VG rises.
+    build.add("MPPBU", "pmos", "PBD", "VG", "PB", _size(sizing, "bias.startup", "pmos"), "bias")
 
     # steered subtraction, its dump held at VX by a follower so SUBD never swings
     build.add("MNSWO", "nmos", "IOUT", "D", "SUBD", _size(sizing, "switch", "nmos"), "switch")
@@ -254,8 +275,10 @@ def stage_circuit(sizing: dict) -> Circuit:
     starve = _size(sizing, "bias.starve", "pmos")
     inv_p = _size(sizing, "comparator.inverter_p", "pmos")
     inv_n = _size(sizing, "comparator.inverter_n", "nmos")
-    build.add("MPXS", "pmos", "XS", "PB", "VDD", starve, "replica")
+    # MPKA, the twin of MPX, takes half of MPXS's current into IIN as the keep-alive.
+    build.add("MPXS", "pmos", "XS", "PB", "VDD", _size(sizing, "replica.source", "pmos"), "replica")
     build.add("MPX", "pmos", "VX", "VX", "XS", inv_p, "replica")
+    build.add("MPKA", "pmos", "IIN", "VX", "XS", inv_p, "replica")
     build.add("MNX", "nmos", "VX", "VX", "VSS", inv_n, "replica", 2)
     build.add("MPGS", "pmos", "VG", "PB", "VDD", starve, "replica")
     build.add("MNGB", "nmos", "VG", "VG", "VX", _size(sizing, "dump.bias", "nmos"), "replica")

@@ -129,7 +129,7 @@ def test_smallstep_that_never_recovers_fails(tmp_path):
 
 
 def test_residue_gain_error_of_a_wide_output_unit_against_the_hand_figure(tmp_path):
-    """The planted wide output unit, simulated on the schematic, against 200 (k - 1) %."""
+    """The planted wide output unit, simulated on the schematic, against the hand figure."""
     sizing = tmp_path / "designs/adc_stage/sizing.toml"
     sizing.parent.mkdir(parents=True)
     sizing.write_text((ROOT / "designs/adc_stage/sizing.toml").read_text())
@@ -137,8 +137,10 @@ def test_residue_gain_error_of_a_wide_output_unit_against_the_hand_figure(tmp_pa
     done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
 
-    widths = tomllib.loads(sizing.read_text())["unit"]
+    record = tomllib.loads(sizing.read_text())
+    widths = record["unit"]
     k = widths["pmos_output"]["w"] / widths["pmos"]["w"]
+    keepalive = record["stage"]["keepalive"]
     assert k == pytest.approx(2.2)
     netlist = tmp_path / "adc_stage.spice"
     design.write_netlist("adc_stage", sizing, netlist)
@@ -147,7 +149,8 @@ def test_residue_gain_error_of_a_wide_output_unit_against_the_hand_figure(tmp_pa
     if isinstance(outcome, spice.SpiceError):
         raise outcome
 
-    # IOUT = 2 k IIN less the subtraction, so 100 (2 IIN - D IREF - IOUT) / IIN = -200 (k - 1).
-    hand = -200 * (k - 1)
+    # MPOU gives 2 k (IIN + Ika) and MNKO takes 2 Ika back, so the figure is -200 (k - 1) (IIN + Ika) / IIN,
+    # worst at the smallest judged input, IREF/16.
+    hand = -200 * (k - 1) * (1 + 16 * keepalive)
     simulated = outcome.figures["gain_error_signed_pct"]
     assert 1 / 1.4 < simulated / hand < 1.4

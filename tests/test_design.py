@@ -192,3 +192,47 @@ def test_ratio_that_is_not_whole_units_fails(sizing):
 def test_unknown_block_fails():
     with pytest.raises(SizingError, match="unknown block"):
         block_circuit("bias_gen", SIZING)
+
+
+def _unit_ratio(circuit, name, drain):
+    """Units in parallel over units in series of the copy name, in units of one mirror device."""
+    devices = [device for device in circuit.devices if device.name.split("_")[0] == name]
+    parallel = sum(device.d == drain for device in devices)
+    return parallel / (len(devices) / parallel)
+
+
+@pytest.mark.parametrize("keepalive, output, comparator", [(0.0625, 1, 1 / 8), (0.25, 4, 1 / 2)])
+def test_keepalive_removal_follows_the_keepalive(sizing, keepalive, output, comparator):
+    sizing["stage"]["keepalive"] = keepalive
+    circuit = stage_circuit(sizing)
+    assert _unit_ratio(circuit, "MNKO", "IOUT") == pytest.approx(output)
+    assert _unit_ratio(circuit, "MNKC", "CMP") == pytest.approx(comparator)
+
+
+def test_keepalive_source_is_the_replica_twin(sizing):
+    devices = {device.name: device for device in stage_circuit(sizing).devices}
+    twin, replica = devices["MPKA"], devices["MPX"]
+    assert (twin.d, twin.g, twin.s) == ("IIN", "VX", "XS")
+    assert (twin.g, twin.s, twin.w, twin.l) == (replica.g, replica.s, replica.w, replica.l)
+
+
+@pytest.mark.parametrize("keepalive", [0.0, 0.2501, -0.0625])
+def test_keepalive_just_past_each_bound_fails(sizing, keepalive):
+    sizing["stage"]["keepalive"] = keepalive
+    with pytest.raises(SizingError, match="stage.keepalive"):
+        stage_circuit(sizing)
+
+
+def test_keepalive_of_no_whole_stack_fails(sizing):
+    sizing["stage"]["keepalive"] = 0.05
+    with pytest.raises(SizingError, match="stage.keepalive"):
+        stage_circuit(sizing)
+
+
+def test_keepalive_missing_or_garbled_fails(sizing):
+    sizing["stage"]["keepalive"] = "1/16"
+    with pytest.raises(SizingError, match="stage.keepalive"):
+        stage_circuit(sizing)
+    del sizing["stage"]["keepalive"]
+    with pytest.raises(SizingError, match="missing key stage.keepalive"):
+        stage_circuit(sizing)
