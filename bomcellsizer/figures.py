@@ -25,6 +25,8 @@ RECOVER_WINDOW_S = 10e-6
 RECOVER_BAND_A = 8e-9
 # Each step writes its transient to smallstep_STEP.txt and its DC final to smallstep_STEP_final.txt.
 SMALLSTEP_STEPS = ("62n", "125n", "1969n", "4u", "4u_to_16n", "0_to_16n")
+# the 5 nA steps, small enough for the loops to stay linear
+LINEAR_STEPS = ("62n", "125n", "1969n", "4u")
 # The DC final value must be solved at the transient's last input, which an ideal source sets.
 FINAL_INPUT_MATCH_A = 1e-12
 
@@ -305,7 +307,22 @@ def recover_time(table: dict[str, list[float]], final: float, source: str) -> fl
     return crossing - begin
 
 
-def step_recover_time(folder: Path, step: str) -> float:
+def overshoot(table: dict[str, list[float]], final: float, source: str) -> float:
+    """Greatest excursion of IOUT past its DC final value, in per cent of the output step."""
+    time, begin, end = after_step(table, source, RECOVER_WINDOW_S)
+    iout = column(table, "i(vout)", source)
+    start = value_at(time, iout, begin)
+    if abs(final - start) < RECOVER_BAND_A:
+        raise FigureError(f"{source}: the output steps by {(final - start) * 1e9:.4g} nA, "
+                          f"too little for an overshoot")
+    _, window_iout = window(time, iout, begin, end)
+    sense = math.copysign(1.0, final - start)
+    beyond = max(sense * (value - final) for value in window_iout)
+    return 100 * max(beyond, 0.0) / abs(final - start)
+
+
+def step_table(folder: Path, step: str) -> tuple[dict[str, list[float]], float, str]:
+    """The transient of one step, its DC final IOUT and the transient's file name."""
     path = folder / f"smallstep_{step}.txt"
     final_path = folder / f"smallstep_{step}_final.txt"
     table = read_table(path)
@@ -314,7 +331,15 @@ def step_recover_time(folder: Path, step: str) -> float:
     if abs(end_iin - final_iin) > FINAL_INPUT_MATCH_A:
         raise FigureError(f"{final_path.name}: IIN = {final_iin * 1e9:.6g} nA, the transient "
                           f"ends at {end_iin * 1e9:.6g} nA")
-    return recover_time(table, final_iout, path.name)
+    return table, final_iout, path.name
+
+
+def step_recover_time(folder: Path, step: str) -> float:
+    return recover_time(*step_table(folder, step))
+
+
+def step_overshoot(folder: str | Path, step: str) -> float:
+    return overshoot(*step_table(Path(folder), step))
 
 
 def smallstep_from_folder(folder: str | Path) -> dict[str, float]:
@@ -331,6 +356,8 @@ def smallstep_from_folder(folder: str | Path) -> dict[str, float]:
         raise FigureError("; ".join(failures) + (f" (recovered {recovered})" if recovered else ""))
     figures = {f"recover_{step}_us": value for step, value in times.items()}
     figures["recover_us"] = max(times.values())
+    for step in LINEAR_STEPS:
+        figures[f"overshoot_{step}_pct"] = step_overshoot(folder, step)
     return figures
 
 

@@ -534,7 +534,8 @@ def test_recover_measures_from_the_step(tmp_path):
     assert result["recover_125n_us"] == pytest.approx(2.5, abs=1e-6)
     assert result["recover_62n_us"] == pytest.approx(1.0, abs=1e-6)
     assert result["recover_us"] == pytest.approx(2.5, abs=1e-6)
-    assert set(result) == {f"recover_{step}_us" for step in SMALLSTEP_INPUTS} | {"recover_us"}
+    assert set(result) == ({f"recover_{step}_us" for step in SMALLSTEP_INPUTS} | {"recover_us"}
+                           | {f"overshoot_{step}_pct" for step in figures.LINEAR_STEPS})
 
 
 def test_recover_just_past_limit(tmp_path):
@@ -558,6 +559,8 @@ def test_recover_takes_worst_step_in_either_order(tmp_path, first, second):
 def test_ringing_reports_last_excursion(tmp_path):
     def ringing(time):
         since = time - STEP_AT
+        if since <= 0:
+            return -10e-9
         amplitude = 20e-9 if since < 3e-6 else 5e-9
         return amplitude * math.sin(2 * math.pi * 1e6 * since)
     result = smallstep(tmp_path, {"1969n": ringing})
@@ -576,6 +579,40 @@ def test_slow_tail_counts_until_it_reaches_the_band(tmp_path):
     result = smallstep(tmp_path, {"4u": tail})
     # Still 5.2 nA from the DC final at the window's end, and still moving
     assert result["recover_4u_us"] == pytest.approx(3.5, abs=1e-3)
+
+
+def underdamped(damping, output_step):
+    """A second-order step response at 1 MHz natural frequency, as an error from the final value."""
+    natural = 2 * math.pi * 1e6
+    ringing = natural * math.sqrt(1 - damping ** 2)
+    angle = math.acos(damping)
+
+    def error(time):
+        since = time - STEP_AT
+        if since <= 0:
+            return -output_step
+        decay = math.exp(-damping * natural * since) / math.sqrt(1 - damping ** 2)
+        return -output_step * decay * math.sin(ringing * since + angle)
+    return error
+
+
+@pytest.mark.parametrize("damping", [0.3, 0.7])
+@pytest.mark.parametrize("step, output_step", [("62n", 10e-9), ("4u", -10e-9)])
+def test_overshoot_of_a_second_order_step(tmp_path, damping, step, output_step):
+    write_smallstep(tmp_path, {step: underdamped(damping, output_step)})
+    expected = 100 * math.exp(-math.pi * damping / math.sqrt(1 - damping ** 2))
+    assert figures.step_overshoot(tmp_path, step) == pytest.approx(expected, rel=0.01)
+
+
+def test_overshoot_in_the_wrong_sense_is_zero(tmp_path):
+    write_smallstep(tmp_path, {"125n": lambda time: -10e-9 * math.exp(-max(time - STEP_AT, 0) / 1e-7)})
+    assert figures.step_overshoot(tmp_path, "125n") == 0.0
+
+
+def test_overshoot_of_no_output_step_fails(tmp_path):
+    write_smallstep(tmp_path, {"1969n": lambda time: 0.0})
+    with pytest.raises(FigureError, match="too little for an overshoot"):
+        figures.step_overshoot(tmp_path, "1969n")
 
 
 def test_step_that_never_settles_fails(tmp_path):
@@ -665,7 +702,8 @@ def test_post_prints_every_step(tmp_path, monkeypatch, capsys):
     assert figures.main(["smallstep"]) == 0
     printed = capsys.readouterr().out.splitlines()
     assert "recover_us = 3" in printed
-    assert len(printed) == len(SMALLSTEP_INPUTS) + 1
+    assert len(printed) == len(SMALLSTEP_INPUTS) + 1 + len(figures.LINEAR_STEPS)
+    assert "overshoot_62n_pct = 0" in printed
 
 
 def test_post_fails_without_figures(tmp_path, monkeypatch, capsys):
