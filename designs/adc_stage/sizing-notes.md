@@ -1,4 +1,4 @@
-# adc_stage first sizing
+# adc_stage sizing
 
 This is a hand sizing, written before the optimiser exists. Its numbers come from the hand arithmetic below and from one-off ngspice runs of the generated netlist, which are not kept in runs/. The figures that verification needs are in runs/adc_stage_bench.md, which `make bench` writes.
 
@@ -11,7 +11,7 @@ The stage is the scaled turnaround of the architecture's supply table, not the r
 | residue at the turnaround | The turnaround pMOS carries the residue, so its current and the A2 loop gain fall to almost nothing just above the threshold (IIN = 2.03 uA gives 16 nA). A ramp of IIN from 1.9 to 2.5 uA left the turnaround node in a limit cycle between 0.2 and 1.2 V. |
 | scaled turnaround | The turnaround carries a IIN, which is zero only at IIN = 0. The subtraction is an nMOS copy of IREF whose drain sits at VX in both states, so every signal mirror pair has both drains at VX and no pMOS reference mirror is needed. |
 
-The cost is supply. The signal terms are 4a + 8 + 8c uA at full scale, 11 uA at a = 1/2 and c = 1/8, against 7 uA for the residue variant. The other branches fit in the remaining 4 uA because every bias is an IREF copy of 0.25 to 0.75 uA.
+The cost is supply. The signal terms are 4a + 8 + 8c uA at full scale, 10 uA at a = 1/4 and c = 1/8, against 7 uA for the residue variant. The other branches fit in the remaining 4 uA because every bias is an IREF copy of 0.25 to 0.75 uA.
 
 The input and turnaround mirrors are active (A1 and A2), and A3 holds the IREF input at VX. Each op-amp with its mirror device is a two-stage amplifier in unity feedback, so each loop has a Miller capacitor from the mirror gate to its drain, with a triode nMOS in series as the nulling resistor. Without them both loops oscillated, because the gate line and the drain node are two integrators. The A2 resistor has to exceed 1/gm of the turnaround device at its smallest current, or the right-half-plane zero falls below the loop's crossover and A2 rings at ff_cold.
 
@@ -21,25 +21,61 @@ The dump node is held at VX by an nMOS follower whose bias diode is stacked on V
 
 The A1 op-amp has a pMOS input pair, because G1 must go down to about 0.6 V at IIN = 0.25 uA and an nMOS pair's tail node sits above that. The start-up device MNSU conducts from IREF into G3 only while G3 is more than a threshold below the IREF node, which happens when the reference mirror carries no current.
 
-## Supply budget at ff_cold
+## Keep-alive
 
-Design currents per branch at IIN = 4 uA, from the unit ratios. The residue bench measured 14.05 uA at ff_cold and 14.01 uA at tt (runs/adc_stage_bench.md).
+Both mirror loops lost their gain at small inputs, because the gm of MNIN and MPTA falls with IIN while the nulling resistors are fixed (design review DR16). At IIN = 0 nothing set the input node, and the decks needed ngspice's transient fallback. The stage therefore carries a standing keep-alive of Ika = IREF/16 = 0.25 uA. MPKA, a twin of the replica pMOS MPX on the same gate VX and source XS, takes half of MPXS's current into IIN, and MPXS is twice a starve source so that MPX keeps its 0.25 uA. Both twins have their drains at VX, so the split needs no cascode. MNKO, one reference unit on G3, takes 2 Ika back out of IOUT, and MNKC, eight stacked units, takes 2c Ika out of the comparator node. MNPB, which sets the pMOS bias line PB, has its drain held at VX by the cascode MNPBC, because without it the keep-alive came out 4 to 5 nA large. VG comes from a PB copy, so PB and VG can rest dead together, and MPPBU bridges the cascode until VG rises.
 
-| branch | current (uA) |
+A compensation that tracks gm was the alternative. It gives no DC point at IIN = 0, so it would not have removed the transient fallback.
+
+The keep-alive costs supply, gain error and matching.
+
+| cost | first sizing | with keep-alive |
+|---|---|---|
+| VDD current at IIN = IREF = 4 uA, ff_cold | 14.05 uA | 13.36 uA |
+| VDD current at IIN = IREF = 4.4 uA, ff_cold | 15.45 uA | 14.69 uA |
+| worst gain error on the schematic | 0.062 % | 0.151 % (ss_hot) |
+| gain-error sigma over 40 samples, tt, schematic | 4.07 % | 11.17 % |
+
+The keep-alive adds about 3.5 Ika of VDD current (MPXS, the output copy of 2 Ika, its turnaround and comparator shares). It is paid for by a = 1/4 in place of 1/2, one turnaround unit, and A2 and A3 tails of IREF/8 and IREF/16. At IIN = 0.25 uA the output carries twice Ika on top of the signal, so every error of the keep-alive chain (MNPB, MPPB, MPXS, the twin split and MNKO) shows doubled in the figure. Twins four times larger (two by two 1 x 2 um devices) gave 10.43 % instead of 11.17 %, so the split is not the main term. The figures come from `signoff sim signoff/adc_stage.toml residue --schematic --samples 40 -j 4` on the netlist of 6cea8c2 and on a copy with the larger twins.
+
+## Supply budget
+
+Branch currents at IIN = IREF from an operating point of the schematic at tt. ff_cold differs by less than 0.01 uA in every branch, because each branch is an IREF copy. The residue bench measured 13.36 uA at ff_cold and 14.69 uA at IREF = 4.4 uA (runs/adc_stage_bench.md and the signoff run of 6cea8c2).
+
+| branch | IREF = 4 uA (uA) | IREF = 4.4 uA (uA) |
+|---|---|---|
+| turnaround MPTA, a (IIN + Ika) | 1.06 | 1.17 |
+| output MPOU, 2 (IIN + Ika) | 8.50 | 9.35 |
+| comparator copy MPCM, 2c (IIN + Ika) | 1.06 | 1.17 |
+| A1 tail, pMOS copy | 0.50 | 0.55 |
+| A2 load legs | 0.48 | 0.53 |
+| A3 load legs | 0.23 | 0.25 |
+| pMOS bias diode MPPB | 0.50 | 0.55 |
+| replica and keep-alive source MPXS | 0.50 | 0.55 |
+| dump follower bias MPGS | 0.26 | 0.29 |
+| comparator first inverter MPC1S | 0.26 | 0.29 |
+| sum | 13.35 | 14.69 |
+
+With D low the dump follower MNDF carries the 4 uA of the subtraction copy from VDD instead of the output, and the second inverter draws its 0.26 uA, so at IIN = 2 uA the stage draws 12.62 uA. The margin to the 15 uA rows is 1.6 uA at 4 uA and 0.3 uA at 4.4 uA.
+
+## Compensation
+
+Each loop has a Miller capacitor from the mirror gate to its drain and a triode nMOS stack in series. A2's crossover gm(A2 pair)/CA2 is about 1.8 MHz, above gm(MPTA)/C(G2), which an operating point at tt puts at 0.26 MHz at IIN = 0 and 1.1 MHz at 4 uA (gm of MPTA 0.53 to 2.4 uS, C(G2) about 0.33 pF before wiring). Meeting the classical rule of design review DR17 at IIN = 0 would need CA2 of about 5.5 pF. The loops are held instead by the nulling resistors, which are far larger than 1/gm and put a left-half-plane zero below the crossover. Fewer resistor devices made both loops oscillate at small inputs. The small steps settle after one overshoot of 80 to 210 % of the 10 nA output step, which is the zero's doublet, not ringing.
+
+## Step to a small input
+
+The step from 4 uA to 15.625 nA does not come back within the 10 us window. The input node dips to 0.3 V while G1 slews, A1 pins G1 near ground, MNTA stops, and the input node recharges at IIN + Ika into 100 fF and A1's Miller capacitor for about 2.5 us. Meanwhile the turnaround node rises to VDD, A2 drives G2 to VDD and the inner node of its compensation follows to 2.2 V. That charge then drains through the 10 Mohm resistor into the turnaround node, which only MNTA's 66 nA can sink. The Miller charge of CA2 over the 0.66 V swing of G2 alone needs about 4 us at 66 nA.
+
+Sizes tried on the schematic at tt, ss_hot and ff_cold with `bomcellsizer bench adc_stage smallstep --corner C --netlist N` on netlists written from sizing.toml with the keys changed (runs/adc_stage_compensation.md):
+
+| change | 4 uA to 15.625 nA |
 |---|---|
-| turnaround MPTA, a IIN | 2.0 |
-| output MPOU, 2 IIN | 8.0 |
-| comparator copy MPCM, 2c IIN | 1.0 |
-| A1 tail, pMOS copy | 0.5 |
-| A2 tail, nMOS copy | 0.75 |
-| A3 tail, nMOS copy | 0.5 |
-| pMOS bias diode MPPB | 0.5 |
-| VX replica | 0.25 |
-| dump follower bias | 0.25 |
-| comparator first inverter | 0.25 |
-| sum | 14.0 |
+| A2 capacitor 8, 12, 16 um with 2, 4 or 8 resistor devices | loops oscillate at small inputs |
+| A2 capacitor 8 um, 16 resistor devices | 7.5 to 8.5 us |
+| A2 capacitor 8 or 12 um, 16 to 24 resistor devices, A2 tail halved | 8.1 us to not back at 10 us |
+| A1 capacitor 10, 14 or 20 um with 1, 2 or 4 resistor devices | not back at 10 us |
 
-Just below the threshold (IIN = 1.97 uA) the output carries 3.94 uA and the dump follower 4 uA, so the signal terms add to about 8.9 uA, below the full-scale 11 uA. The margin to the 15 uA row is about 1 uA, so every further branch (a class-AB output stage, a keep-alive current) has to be paid for by a smaller a or c.
+Clamps were tried on hand-edited netlist copies with 0.27 pF of wiring on G2: a floor on G1, a ceiling on G2, and pMOS clamps gated by IIN from the turnaround node and A2's inner node to VSS. The best set, with A2's capacitor at 6 um, recovered in 4.41, 4.87 and 4.73 us at tt, ss_hot and ff_cold and kept the other small steps, the gain error and the supply, but it adds about 50 devices and two clamps with their own n-wells. Gating the clamps by G1 met 4 us at tt and ff_cold, but the clamps leaked about 10 nA at 125 C. These copies were not extracted and are not in the repository. The architecture's remedy, op-amp outputs that slew (class AB), and a shorter input-node recovery are what this step needs, so the stretch row recover stays unmet.
 
 ## Matching at 0.25 uA
 
@@ -66,4 +102,4 @@ The full `signoff run signoff/adc_stage.toml` on the extracted stage gave a deci
 
 Uncapped residue runs on the extracted stage (runs/adc_stage_bench_extracted.md) show the same drift. The gain error rises from 0.03 to 0.06 % to about 0.2 %, about 8 nA at the near points, and the power-up row reads 0.15 to 0.20 % against 0.001 %. The first layout's source rails were strings along each row, not trees, so the mirror sources sat at different potentials. At IIN = 0.25 uA a hand figure from the extracted VSS and VDD networks, with the schematic's currents and gm/ID, accounted for the shift within a few per cent, and most of it came from the MNTA sources sitting higher on VSS than the MNIN sources (runs/adc_stage_gain_hand.md). The layout now straps each supply source to the tap strip under its row and joins the strips by wide rails, which takes almost all of that shift away (runs/adc_stage_rails.md). These rails are a mesh, not the architecture's tree. The common-centroid arrays of the architecture's layout section are the next step, before any further sizing.
 
-The extracted residue sweep used to be slow. Each point needed gmin stepping, runs took minutes and some corners did not converge, because the step across the decision failed and the restart from zero failed too. benches/residue.sp now solves the sweep as three DC runs that never cross the decision, with KLU and a 1e13 ohm shunt at every node, and every nominal corner converges in a few seconds (runs/adc_stage_residue_split.md). With the first layout's rails about one mismatch sample in ten found no operating point, most of them at ff_cold. All of them converged once the VDD and VSS resistor networks of the extraction were merged into single nodes, while merging the signal wiring alone cleared only half, so the rail networks made the solve fragile (runs/adc_stage_residue_split.md). With the redrawn rails every sample converges (runs/adc_stage_rails.md).
+The extracted residue sweep used to be slow. Each point needed gmin stepping, runs took minutes and some corners did not converge, because the step across the decision failed and the restart from zero failed too. benches/residue.sp now solves the sweep as five DC runs that never cross the decision, the three points next to IREF/2 each alone, with KLU and a 1e13 ohm shunt at every node, and every nominal corner converges in a few seconds (runs/adc_stage_residue_split.md). With the first layout's rails about one mismatch sample in ten found no operating point, most of them at ff_cold. All of them converged once the VDD and VSS resistor networks of the extraction were merged into single nodes, while merging the signal wiring alone cleared only half, so the rail networks made the solve fragile (runs/adc_stage_residue_split.md). With the redrawn rails every sample converges (runs/adc_stage_rails.md).
