@@ -166,14 +166,14 @@ The architecture's design review added DR16 to DR20 after the first stage landed
      - Both mirror loops go unstable at small input currents
      - At tt, IIN = 62.5 nA, a 5 nA step grows into a relaxation oscillation, and at 0.125 uA a step rings with a 1 us period and needs 7.4 us to reach 8 nA. At IIN = 0 the input node has no DC point, so the decide deck needs ngspice's transient fallback.
      - high
-     - None in the signed-off design yet. A keep-alive of IREF/16 into IIN with its removal at IOUT and at the comparator held every small step at all five corners within 1.8 us on the schematic and gave an operating point at IIN = 0, but it was not taken over, because two of 200 extracted mismatch samples then found no operating point and the step from 4 uA to 15.625 nA still did not recover (runs/adc_stage_keepalive.md).
-     - benches/smallstep.sp and the stretch row recover of signoff/adc_stage.toml, which fail at every corner (runs/adc_stage_smallstep.md). tests/test_figures.py holds the recover figure (a case just past 4 us, unequal steps in both orders, a waveform that never settles).
+     - A keep-alive of IREF/16 into IIN, removed at IOUT and at the comparator (6cea8c2, designs/adc_stage/sizing-notes.md). Every 5 nA step and the step from 0 to 15.625 nA recover within 1.8 us at all five corners on the schematic, and every deck finds its operating point at IIN = 0 without a transient fallback. The step from 4 uA to 15.625 nA still does not recover within 10 us, so the stretch row recover stays unmet.
+     - benches/smallstep.sp and the stretch row recover of signoff/adc_stage.toml (runs/adc_stage_bench.md, runs/adc_stage_compensation.md). tests/test_figures.py holds the recover figure (a case just past 4 us, unequal steps in both orders, a waveform that never settles).
    * - DR17
      - The A2 loop nearly oscillates at ss_hot, so settling fails
      - After a step from 0 to 4 uA IOUT last leaves the 8 nA band 6.15 us later, and a 50 nA step at full scale rings at 5.4 MHz with a damping ratio near 0.04, because A2's crossover lies above gm(MPTA)/C(G2).
      - high
-     - None in the signed-off design yet. The keep-alive study lowered A2's tail to IREF/8 and raised its Miller capacitor and nulling resistor, and the -5 nA step at 4 uA then recovered at ss_hot in 0.43 us after extraction.
-     - The -5 nA step at 4 uA of benches/smallstep.sp, 1.14 us at ss_hot on the schematic (runs/adc_stage_smallstep.md). The settle and loop benches are not written yet (adc_stage:spec:settling, adc_stage:spec:phase_margin).
+     - A2's tail is IREF/8, its Miller capacitor 16 um and its nulling resistor 16 stacked devices (6cea8c2). The crossover still lies above gm(MPTA)/C(G2), and the loops are held by the nulling resistor's left-half-plane zero, because the classical rule would need about 5.5 pF (designs/adc_stage/sizing-notes.md). The -5 nA step at 4 uA recovers at ss_hot in 0.21 us on the schematic.
+     - The -5 nA step at 4 uA of benches/smallstep.sp and its overshoot figure (runs/adc_stage_bench.md). The settle and loop benches are not written yet (adc_stage:spec:settling, adc_stage:spec:phase_margin).
    * - DR18
      - The matching budget leaves out the IREF subtraction copy
      - Just above the threshold an error of the IREF copy is multiplied by IREF/IIN, about 2, and the eight 1 x 10 um units give about 3.5 % at 3 sigma there.
@@ -184,7 +184,7 @@ The architecture's design review added DR16 to DR20 after the first stage landed
      - The supply row fails when IREF is 10 % high
      - Every bias branch copies IREF and the full scale equals IREF, so at IREF = IIN = 4.4 uA the stage draws 15.41 uA at tt and 15.45 uA at ff_cold.
      - high
-     - None in the signed-off design yet. The keep-alive study, with a = 1/4 and smaller A2 and A3 tails, drew 14.69 uA at ff_cold after extraction.
+     - a = 1/4 with one turnaround unit, and A2 and A3 tails of IREF/8 and IREF/16 (6cea8c2). The stage draws 14.69 uA at ff_cold at IREF = 4.4 uA after extraction, with the keep-alive paid for.
      - The residue deck takes IREF as a parameter, and the stretch row supply_high of signoff/adc_stage.toml runs it at 4.4 uA at every corner (runs/adc_stage_supply_high.md). tests/test_figures.py reads a sweep at 4.4 uA and fails on an IREF that differs between rows.
    * - DR20
      - The held IOUT node rings numerically with trapezoidal integration
@@ -210,7 +210,7 @@ Findings of the stage as built
      - The residue sweep's restart at the decision crossing fails on the extracted netlist
      - On the extracted stage at tt (ngspice 45), points 0 to 8 of the residue sweep converge from the previous point. The point where D flips (2.03125 to 1.96875 uA) fails from the previous point, and the restart from zero fails in dynamic gmin, true gmin and source stepping. Uncapped runs converged at two corners of five after 327 and 655 s (runs/adc_stage_bench_extracted.md at f933dd4), and in CI every capped residue run was cut off, so gain_error, decision_errors, supply and both Monte Carlo rows had no figure.
      - high
-     - benches/residue.sp is three DC runs that never cross the decision (4 uA down to 2.03125 uA with D high, 1.5 uA down to 0 with D low, 1.75 uA up to 2 uA with D low), each from its own operating point, with .options klu and a 1e13 ohm shunt at every node. bomcellsizer/figures.py reads the three tables as one sweep. About one mismatch sample in ten still found no operating point (17 and 19 of 200 in two signoff runs) until the supply rails were redrawn (R9).
+     - benches/residue.sp is five DC runs that never cross the decision (4 uA down to 2.25 uA, 1.75 uA down to 0, and 2.03125, 2 and 1.96875 uA each alone), each from its own operating point, with .options klu and a 1e13 ohm shunt at every node. bomcellsizer/figures.py reads the three tables as one sweep. About one mismatch sample in ten still found no operating point (17 and 19 of 200 in two signoff runs) until the supply rails were redrawn (R9).
      - tests/test_figures.py (the split tables read as one sweep, and a missing piece, a repeated point and a garbled line each fail), runs/adc_stage_residue_split.md (the split against the full sweep on the schematic at five corners, and the solver changes tried on the failing samples), and the signoff run's report.json, with a figure for every one of the 205 residue runs since R9.
    * - R9
      - The supply wiring shifts the extracted gain error and makes the residue solve fragile
