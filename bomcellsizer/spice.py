@@ -86,6 +86,8 @@ class Job:
     post: str | None = None
     post_cwd: Path | None = None
     post_env: dict[str, str] = field(default_factory=dict)
+    # more files beside the deck, by name
+    files: dict[str, str] = field(default_factory=dict)
 
 
 @dataclass
@@ -105,6 +107,8 @@ def prepare(job: Job) -> Path:
     with open(folder / ".spiceinit", "a") as init:
         init.write("\nset num_threads=1\n")
     (folder / DECK).write_text(job.deck)
+    for name, text in job.files.items():
+        (folder / name).write_text(text)
     return folder
 
 
