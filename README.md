@@ -31,6 +31,7 @@ The two set-up commands are `make size`, which comes with the optimiser, and `ma
 | `make layout` | draws build/gds/adc_stage.gds with KLayout and the kit's PCells |
 | `make lef` | draws the layout and writes build/lef/adc_stage.lef with Magic |
 | `make bench` | runs the residue, decide, power-up and small-step benches at the five corners on the schematic, one run a core or `JOBS=N` at a time, and writes runs/adc_stage_bench.md |
+| `signoff sim signoff/adc_stage.toml loop --schematic` | runs the loop bench, a command bench that the project's runner does not run, at the five corners on the schematic (leave out --schematic for the extracted layout) |
 | `python3 -m bomcellsizer railshift --record runs/adc_stage_gain_hand.md` | compares a hand figure of the gain-error shift that the extracted supply wiring causes at IIN = 0.25 uA with the residue bench, after `signoff extract signoff/adc_stage.toml` |
 | `python3 -m bomcellsizer montecarlo build/signoff/adc_stage/spec/residue --figure gain_error_signed_pct --count bit_errors` | gives the mean, sigma and 3 sigma bounds of a figure at each corner over the mismatch samples of a signoff run that converged, and names the samples that failed |
 
@@ -38,4 +39,4 @@ The two set-up commands are `make size`, which comes with the optimiser, and `ma
 
 ## Status
 
-The first sizing in designs/adc_stage/sizing.toml is a hand sizing, explained in designs/adc_stage/sizing-notes.md. runs/adc_stage_bench.md holds its figures on the schematic and runs/adc_stage_bench_extracted.md those after extraction. runs/adc_stage_gain_hand.md compares the gain-error shift after extraction with a hand figure from the supply rails' resistance. runs/adc_stage_rails.md records the supply rails' resistance, that shift and the convergence of the mismatch samples before and after the rails were redrawn. runs/adc_stage_keepalive.md is a study of a keep-alive current against the small-input instability, which is not yet the signed-off design. signoff/pending lists what is not met or not built, each with its reason. The locked pending list admits no row of the project's own, so the project rows supply_high and recover are stretch rows until they pass, and signoff prints their figures at every run.
+The first sizing in designs/adc_stage/sizing.toml is a hand sizing, explained in designs/adc_stage/sizing-notes.md. runs/adc_stage_bench.md holds its figures on the schematic and runs/adc_stage_bench_extracted.md those after extraction. runs/adc_stage_gain_hand.md compares the gain-error shift after extraction with a hand figure from the supply rails' resistance. runs/adc_stage_rails.md records the supply rails' resistance, that shift and the convergence of the mismatch samples before and after the rails were redrawn. runs/adc_stage_keepalive.md records the keep-alive current that holds the mirror loops at small inputs, and runs/adc_stage_loop.md the loop gain and phase margin of the three op-amp loops. signoff/pending lists what is not met or not built, each with its reason. The locked pending list admits no row of the project's own, so the project rows supply_high and recover are stretch rows until they pass, and signoff prints their figures at every run.
