@@ -194,7 +194,8 @@ def _opamp(build: _Builder, sizing: dict, name: str, plus: str, minus: str, out:
     build.add(f"{pair_prefix}{name}T", input_kind, common, tail_gate, supply, tail, group)
 
 
-def _compensation(build: _Builder, sizing: dict, name: str, gate: str, drain: str) -> None:
+def _compensation(build: _Builder, sizing: dict, name: str, gate: str, drain: str,
+                  resistor_gate: str = "VDD") -> None:
     """Miller capacitor from the mirror gate to its drain, with a triode nulling resistor."""
     middle = f"{name}_CC"
     key = f"opamp_{name}.capacitor_side"
@@ -202,8 +203,8 @@ def _compensation(build: _Builder, sizing: dict, name: str, gate: str, drain: st
     if not _on_grid(side) or side < 7.0:
         raise SizingError(f"key {key} = {side} must be on the grid and at least 7 um")
     build.capacitor(f"C{name}", gate, middle, side, "compensation")
-    build.add(f"MN{name}Z", "nmos", middle, "VDD", drain, _size(sizing, f"opamp_{name}.resistor", "nmos"),
-              "compensation")
+    build.add(f"MN{name}Z", "nmos", middle, resistor_gate, drain,
+              _size(sizing, f"opamp_{name}.resistor", "nmos"), "compensation")
 
 
 def stage_circuit(sizing: dict) -> Circuit:
@@ -234,14 +235,22 @@ def stage_circuit(sizing: dict) -> Circuit:
     build.add("MNIN", "nmos", "IIN", "G1", "VSS", n_unit, "mirror_n_in", n_input)
     build.add("MNTA", "nmos", "T", "G1", "VSS", n_unit, "mirror_n_in", n_turn)
     _opamp(build, sizing, "A1", "IIN", "VX", "G1", "pmos")
-    _compensation(build, sizing, "A1", "G1", "IIN")
+    _compensation(build, sizing, "A1", "G1", "IIN", "ZG")
 
     # turnaround, held at VX by A2, with the doubled output and the comparator copy
     build.add("MPTA", "pmos", "T", "G2", "VDD", p_unit, "mirror_p_out", p_turn)
     build.add("MPOU", "pmos", "IOUT", "G2", "VDD", p_output_unit, "mirror_p_out", p_out)
     build.add("MPCM", "pmos", "CMP", "G2", "VDD", p_unit, "mirror_p_out", p_compare)
     _opamp(build, sizing, "A2", "T", "VX", "G2", "nmos")
-    _compensation(build, sizing, "A2", "G2", "T")
+    _compensation(build, sizing, "A2", "G2", "T", "ZG")
+
+    # The A1 and A2 nulling resistors are gated from a diode on VX fed by a G2 copy, so that
+    # they follow 1/gm of MPTA and MNIN. A fixed resistor rings at full scale or puts the zero
+    # in the right half-plane at IIN = 0.
+    build.add("MPZS", "pmos", "ZG", "G2", "VDD", _size(sizing, "nulling_bias.copy", "pmos"),
+              "compensation")
+    build.add("MNZD", "nmos", "ZG", "ZG", "VX", _size(sizing, "nulling_bias.diode", "nmos"),
+              "compensation")
 
     # reference mirror, held at VX by A3, with the subtraction and comparator copies
     build.add("MNRF", "nmos", "IREF", "G3", "VSS", n_unit, "mirror_n_ref", n_input)

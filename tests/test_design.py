@@ -236,3 +236,22 @@ def test_keepalive_missing_or_garbled_fails(sizing):
     del sizing["stage"]["keepalive"]
     with pytest.raises(SizingError, match="missing key stage.keepalive"):
         stage_circuit(sizing)
+
+
+def test_mirror_loop_resistors_follow_the_turnaround(sizing):
+    devices = stage_circuit(sizing).devices
+    gates = {device.name.split("_")[0]: device.g for device in devices}
+    assert (gates["MNA1Z"], gates["MNA2Z"], gates["MNA3Z"]) == ("ZG", "ZG", "VDD")
+    copy = [device for device in devices if device.name.startswith("MPZS")]
+    diode = [device for device in devices if device.name.startswith("MNZD")]
+    assert {device.g for device in copy} == {"G2"}
+    assert (copy[0].d, copy[-1].s) == ("ZG", "VDD")
+    assert {device.g for device in diode} == {"ZG"}
+    assert (diode[0].d, diode[-1].s) == ("ZG", "VX")
+
+
+@pytest.mark.parametrize("part", ["copy", "diode"])
+def test_missing_nulling_bias_is_named(sizing, part):
+    del sizing["nulling_bias"][part]
+    with pytest.raises(SizingError, match=f"nulling_bias.{part}"):
+        stage_circuit(sizing)
