@@ -3,7 +3,9 @@ decide: adc_stage decision after input steps to 2 IIN - IREF = +15.625 nA and -1
 * IIN comes as from a previous stage, through 100 fF and a clamp to VDD.
 * xti=0 eg=0 keep the clamp's leakage at 1 pA up to 125 C, where the default diode leaks milliamperes.
 * Gear integration, because with the trapezoidal default the held IOUT node rings numerically.
-.options method=gear
+.options method=gear klu rshunt=1e13
+* rshunt as in the residue deck. Without it the operating point at IIN = 0 failed at sf and fs on
+* the schematic of 8737eff.
 .model dclamp d(is=1e-12 n=0.5 xti=0 eg=0)
 .param iin_from=0 iin_to=2.0078125u
 

@@ -2,7 +2,9 @@ smallstep: adc_stage recovery after small input steps and steps to a small input
 
 * With the default trapezoidal method IOUT alternates by up to +/-60 nA from one 5 ns time step to
 * the next after the step from 4 uA to 15.625 nA (runs/adc_stage_gear.md), so the transients use Gear.
-.options method=gear
+.options method=gear klu rshunt=1e13
+* rshunt as in the residue deck. Without it the operating point at IIN = 0 failed at sf and fs on
+* the schematic of 8737eff.
 
 * IIN comes as from a previous stage, through 100 fF and a clamp to VDD.
 * xti=0 eg=0 keep the clamp's leakage at 1 pA up to 125 C, where the default diode leaks milliamperes.
