@@ -144,8 +144,8 @@ Second review
      - Loop bench at one input current
      - The mirror devices' gm moves with IIN, so a loop measured at one input current can pass while it rings at another.
      - high
-     - None yet, because the loop bench is not written.
-     - The loop bench must run over IIN from 0.25 to 4 uA on both sides of the threshold and report the worst over loops and inputs. Listed in the reasons of adc_stage:spec:loop_gain and adc_stage:spec:phase_margin.
+     - benches/loop.sp runs Tian's probe at nine inputs from 0 to 4 uA, 31.25 nA either side of the threshold included, and bomcellsizer/loop.py reports the worst over loops and inputs (5f803ab).
+     - The rows loop_gain and phase_margin at every corner after extraction (runs/adc_stage_loop.md), and tests/test_loop.py on a loop known by hand.
 
 Review of the stage as built
 ----------------------------
@@ -166,14 +166,14 @@ The architecture's design review added DR16 to DR20 after the first stage landed
      - Both mirror loops go unstable at small input currents
      - At tt, IIN = 62.5 nA, a 5 nA step grows into a relaxation oscillation, and at 0.125 uA a step rings with a 1 us period and needs 7.4 us to reach 8 nA. At IIN = 0 the input node has no DC point, so the decide deck needs ngspice's transient fallback.
      - high
-     - A keep-alive of IREF/16 into IIN, removed at IOUT and at the comparator (6cea8c2, designs/adc_stage/sizing-notes.md). Every 5 nA step and the step from 0 to 15.625 nA recover within 1.8 us at all five corners on the schematic, and every deck finds its operating point at IIN = 0 without a transient fallback. The step from 4 uA to 15.625 nA still does not recover within 10 us, so the stretch row recover stays unmet.
+     - A keep-alive of IREF/16 into IIN, removed at IOUT and at the comparator (6cea8c2, designs/adc_stage/sizing-notes.md). With the tracking nulling resistors of 2707d10, every 5 nA step recovers within 1.71 us and the step from 0 to 15.625 nA within 3.31 us at all five corners on the schematic (runs/adc_stage_bench.md), and within 1.98 and 3.25 us after extraction (signoff run of 67edd76). Every deck finds its operating point at IIN = 0 without a transient fallback, the decide and small-step decks with the residue deck's 1e13 ohm shunt. The step from 4 uA to 15.625 nA is still 29 to 132 nA off 10 us later after extraction, so the stretch row recover stays unmet.
      - benches/smallstep.sp and the stretch row recover of signoff/adc_stage.toml (runs/adc_stage_bench.md, runs/adc_stage_compensation.md). tests/test_figures.py holds the recover figure (a case just past 4 us, unequal steps in both orders, a waveform that never settles).
    * - DR17
      - The A2 loop nearly oscillates at ss_hot, so settling fails
      - After a step from 0 to 4 uA IOUT last leaves the 8 nA band 6.15 us later, and a 50 nA step at full scale rings at 5.4 MHz with a damping ratio near 0.04, because A2's crossover lies above gm(MPTA)/C(G2).
      - high
-     - A2's tail is IREF/8, its Miller capacitor 16 um and its nulling resistor 16 stacked devices (6cea8c2). The crossover still lies above gm(MPTA)/C(G2), and the loops are held by the nulling resistor's left-half-plane zero, because the classical rule would need about 5.5 pF (designs/adc_stage/sizing-notes.md). The -5 nA step at 4 uA recovers at ss_hot in 0.21 us on the schematic.
-     - The -5 nA step at 4 uA of benches/smallstep.sp and its overshoot figure (runs/adc_stage_bench.md). The settle and loop benches are not written yet (adc_stage:spec:settling, adc_stage:spec:phase_margin).
+     - The A1 and A2 nulling resistors are gated from a diode that follows the turnaround current, so that Rz gm stays near 1.4 over the input range, with A2's tail at IREF/16 and its capacitor at 28 um (2707d10). A2 crosses over at 0.25 to 0.39 MHz after extraction and keeps at least 57.0 deg, and A1 at least 56.2 deg (designs/adc_stage/sizing-notes.md, section Compensation). The fixed resistors had left A2 at 13.3 deg at 4 uA.
+     - The loop bench at every corner on the schematic and after extraction (runs/adc_stage_loop.md), and the -5 nA step at 4 uA of benches/smallstep.sp. The settle bench is not written yet (adc_stage:spec:settling).
    * - DR18
      - The matching budget leaves out the IREF subtraction copy
      - Just above the threshold an error of the IREF copy is multiplied by IREF/IIN, about 2, and the eight 1 x 10 um units give about 3.5 % at 3 sigma there.
@@ -184,7 +184,7 @@ The architecture's design review added DR16 to DR20 after the first stage landed
      - The supply row fails when IREF is 10 % high
      - Every bias branch copies IREF and the full scale equals IREF, so at IREF = IIN = 4.4 uA the stage draws 15.41 uA at tt and 15.45 uA at ff_cold.
      - high
-     - a = 1/4 with one turnaround unit, and A2 and A3 tails of IREF/8 and IREF/16 (6cea8c2). The stage draws 14.69 uA at ff_cold at IREF = 4.4 uA after extraction, with the keep-alive paid for.
+     - a = 1/4 with one turnaround unit, and A2 and A3 tails of IREF/8 and IREF/16 (6cea8c2). The stage draws at most 14.56 uA at IREF = 4.4 uA after extraction, with the keep-alive and the nulling-resistor bias paid for (signoff run of 67edd76).
      - The residue deck takes IREF as a parameter, and the stretch row supply_high of signoff/adc_stage.toml runs it at 4.4 uA at every corner (runs/adc_stage_supply_high.md). tests/test_figures.py reads a sweep at 4.4 uA and fails on an IREF that differs between rows.
    * - DR20
      - The held IOUT node rings numerically with trapezoidal integration

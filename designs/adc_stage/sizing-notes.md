@@ -40,7 +40,7 @@ The keep-alive adds about 3.5 Ika of VDD current (MPXS, the output copy of 2 Ika
 
 ## Supply budget
 
-Branch currents at IIN = IREF from an operating point of the schematic at tt. ff_cold differs by less than 0.01 uA in every branch, because each branch is an IREF copy. The residue bench measured 13.36 uA at ff_cold and 14.69 uA at IREF = 4.4 uA (runs/adc_stage_bench.md and the signoff run of 6cea8c2).
+Branch currents at IIN = IREF from an operating point of the schematic of 67edd76 at tt, with a 0 V source in each device's supply lead. Each branch is an IREF copy, so ff_cold differs by less than 0.01 uA. The residue bench measured at most 13.24 uA, and 14.56 uA at IREF = 4.4 uA, after extraction (signoff run of 67edd76).
 
 | branch | IREF = 4 uA (uA) | IREF = 4.4 uA (uA) |
 |---|---|---|
@@ -48,19 +48,30 @@ Branch currents at IIN = IREF from an operating point of the schematic at tt. ff
 | output MPOU, 2 (IIN + Ika) | 8.50 | 9.35 |
 | comparator copy MPCM, 2c (IIN + Ika) | 1.06 | 1.17 |
 | A1 tail, pMOS copy | 0.50 | 0.55 |
-| A2 load legs | 0.48 | 0.53 |
-| A3 load legs | 0.23 | 0.25 |
+| A2 load legs | 0.23 | 0.26 |
+| A3 load legs | 0.23 | 0.26 |
 | pMOS bias diode MPPB | 0.50 | 0.55 |
 | replica and keep-alive source MPXS | 0.50 | 0.55 |
 | dump follower bias MPGS | 0.26 | 0.29 |
 | comparator first inverter MPC1S | 0.26 | 0.29 |
-| sum | 13.35 | 14.69 |
+| nulling-resistor bias MPZS | 0.13 | 0.14 |
+| sum | 13.23 | 14.56 |
 
-With D low the dump follower MNDF carries the 4 uA of the subtraction copy from VDD instead of the output, and the second inverter draws its 0.26 uA, so at IIN = 2 uA the stage draws 12.62 uA. The margin to the 15 uA rows is 1.6 uA at 4 uA and 0.3 uA at 4.4 uA.
+With D low the dump follower MNDF carries the 4 uA of the subtraction copy from VDD instead of the output, and the second inverter draws its 0.26 uA, so at IIN = 2 uA the stage draws 12.44 uA after extraction at tt. The margin to the 15 uA rows is 1.8 uA at 4 uA and 0.44 uA at 4.4 uA.
 
 ## Compensation
 
-Each loop has a Miller capacitor from the mirror gate to its drain and a triode nMOS stack in series. A2's crossover gm(A2 pair)/CA2 is about 1.8 MHz, above gm(MPTA)/C(G2), which an operating point at tt puts at 0.26 MHz at IIN = 0 and 1.1 MHz at 4 uA (gm of MPTA 0.53 to 2.4 uS, C(G2) about 0.33 pF before wiring). Meeting the classical rule of design review DR17 at IIN = 0 would need CA2 of about 5.5 pF. The loops are held instead by the nulling resistors, which are far larger than 1/gm and put a left-half-plane zero below the crossover. Fewer resistor devices made both loops oscillate at small inputs. The small steps settle after one overshoot of 80 to 210 % of the 10 nA output step, which is the zero's doublet, not ringing.
+A1 and A2 each have a Miller capacitor from the mirror gate to its drain, with a triode nMOS in series as nulling resistor. The resistors' gate is ZG, the gate of MNZD, a diode on VX fed by MPZS, a narrow G2 copy that carries about an eighth of MPTA's current. Each resistor device then has about the diode's gate-source voltage with its channel at VX, so its conductance is a fixed multiple of the diode's gm, which follows the turnaround current. In operating points of the schematic at tt, Rz gm(MPTA) stays between 1.37 and 1.43 from IIN = 0 to 4 uA, and Rz gm(MNIN) between 2.1 and 2.5.
+
+A fixed resistor cannot hold both ends of the input range. With A2's stack of sixteen devices at VDD the loop had a flat band of gain gm(A2 pair) Rz above the zero 1/(Rz CA2), then two poles near 0.5 MHz, gm(MPTA) CA2 / (C1 C2 + CA2 (C1 + C2)) with C1 = C(G2) and C2 = C(T), and 1/(Rz C1 C2 / (C1 + C2)). The crossover fell beyond both and the margin reached 13.3 deg at 4 uA after extraction, while a smaller resistor put the zero into the right half-plane at IIN = 0, where 1/gm(MPTA) is about 1.9 Mohm (runs/adc_stage_loop.md). With Rz = k/gm and k above one, the zero 1/((Rz - 1/gm) Cc) stays in the left half-plane at every input, and the pole 1/(Rz C1 C2 / (C1 + C2)) rises with gm. The crossover gm(pair)/Cc is held below both by CA2 of 28 um with A2's tail halved to IREF/16, and by CA1 of 26 um.
+
+| loop | capacitor side (um) | resistor | unity after extraction (MHz) | least margin after extraction (deg) |
+|---|---|---|---|---|
+| A1 | 26 | 1.5/10 um, on ZG | 0.44 to 0.97 | 56.2 at ss_hot, IIN = 0 |
+| A2 | 28 | two 0.3/6 um in series, on ZG | 0.25 to 0.39 | 57.0 at ff_cold, IIN = 0 |
+| A3 | 20 | two 0.3/10 um in series, on VDD | 0.81 to 1.46 | 89.9 at ss_hot |
+
+The figures come from the signoff run of 67edd76 (runs/adc_stage_loop.md). Operating points of the schematic of 67edd76, made with a study script that is not kept in the repository, give the following costs. The bias branch draws about 0.14 uA at full scale and the halved A2 tail saves about 0.27 uA. MNZD's current flows into VX, so VX rises by 39 mV at tt from IIN = 0 to 4 uA. At ss_hot and IIN = 4 uA ZG sits at 2.42 V and the top device of MPZS keeps 0.30 V, the tightest headroom in the stage. The loops cross over lower than with the fixed resistors, so after extraction the 5 nA steps at tt recover within 1.63 us instead of 1.37 us (signoff runs of 67edd76 and 6cea8c2).
 
 ## Step to a small input
 
