@@ -1,6 +1,8 @@
 """The bench decks, run through the project's runner on a behavioural stage and on the stage itself."""
 
+import shutil
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -154,3 +156,84 @@ def test_residue_gain_error_of_a_wide_output_unit_against_the_hand_figure(tmp_pa
     hand = -200 * (k - 1) * (1 + 16 * keepalive)
     simulated = outcome.figures["gain_error_signed_pct"]
     assert 1 / 1.4 < simulated / hand < 1.4
+
+
+def startup_netlist(tmp_path: Path, patch: str | None = None) -> Path:
+    """The stage's netlist from a copy of the generator, with a planted patch applied if named."""
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "bomcellsizer", copy / "bomcellsizer",
+                    ignore=shutil.ignore_patterns("__pycache__"))
+    if patch:
+        done = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults" / patch)], cwd=copy,
+                              capture_output=True, text=True)
+        assert done.returncode == 0, done.stdout + done.stderr
+    netlist = tmp_path / "adc_stage.spice"
+    done = subprocess.run([sys.executable, "-m", "bomcellsizer", "netlist", "adc_stage", "--sizing",
+                           str(ROOT / "designs/adc_stage/sizing.toml"), "--out", str(netlist)],
+                          cwd=copy, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return netlist
+
+
+# Other dead states of the deck, each a change of its .ic line and a longer window
+DEAD_STATES = {
+    "G3 alone held, G2 resting on leakage": "v(xdut.g3)=0",
+    "G3 held and the input mirror dead": "v(xdut.g3)=0 v(xdut.g2)={vdd} v(xdut.g1)=0",
+}
+
+
+def startup_deck(tmp_path: Path, held: str | None) -> Path:
+    text = (ROOT / "benches/startup.sp").read_text()
+    if held:
+        for old, new in ((".ic v(xdut.g3)=0 v(xdut.g2)={vdd}", f".ic {held}"),
+                         ("tran 10n 40u 0 20n", "tran 10n 400u 0 100n"), ("at=39u", "at=399u")):
+            assert old in text
+            text = text.replace(old, new)
+    deck = tmp_path / "startup.sp"
+    deck.write_text(text)
+    return deck
+
+
+def startup(tmp_path: Path, patch: str | None = None, held: str | None = None):
+    """The startup figures at tt, or the log line of a stage that stays dead."""
+    config = evaluate.load_config("adc_stage")
+    bench = evaluate.Bench("startup", startup_deck(tmp_path, held), None, ("live_us", "error_pct"))
+    job = evaluate.job("adc_stage", bench, config.corner("tt"), startup_netlist(tmp_path, patch), config,
+                       runs=tmp_path / "runs")
+    try:
+        return spice.run(job).figures
+    except spice.SpiceError as error:
+        log = (job.folder / spice.LOG).read_text()
+        dead = [line for line in log.splitlines() if line.startswith("startup: the stage stays dead")]
+        assert dead, f"the run failed without reaching the end state: {error}"
+        return dead[0]
+
+
+def test_startup_leaves_the_dead_state(tmp_path):
+    result = startup(tmp_path)
+    assert isinstance(result, dict), result
+    assert 0 < result["live_us"] < 20
+    assert result["error_pct"] < 0.4
+
+
+def test_startup_without_the_startup_device_stays_dead(tmp_path):
+    result = startup(tmp_path, "startup_device_removed.patch")
+    assert isinstance(result, str), result
+    # IREF left on its clamp above VDD, far from VX
+    assert float(result.split()[7]) > 2
+
+
+@pytest.mark.parametrize("held", DEAD_STATES.values(), ids=DEAD_STATES.keys())
+def test_startup_leaves_other_dead_states(tmp_path, held):
+    result = startup(tmp_path, held=held)
+    assert isinstance(result, dict), result
+    assert result["error_pct"] < 0.4
+
+
+@pytest.mark.xfail(strict=True, reason="a second start path: VX, lifted by MPZS and MNZD when G2 rests low "
+                   "or by IIN through MPKA and MPX when G1 is low, turns on A3's input device MNA3M "
+                   "backwards from A3's tail into G3, and A3's load mirror MPA3O adds as much again")
+@pytest.mark.parametrize("held", DEAD_STATES.values(), ids=DEAD_STATES.keys())
+def test_startup_without_the_startup_device_stays_dead_from_other_states(tmp_path, held):
+    result = startup(tmp_path, "startup_device_removed.patch", held)
+    assert isinstance(result, str), result
