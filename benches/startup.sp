@@ -2,8 +2,8 @@ startup: adc_stage released from the dead state at full VDD, with IREF and IIN p
 
 * The operating point is solved with G3 and G2 held by .ic (no uic), and the transient releases them.
 * G3 at 0 V puts every copy of the reference mirror, and through MNPB every PB copy, at zero current.
-* G2 is held at VDD because A2's tail is a G3 copy, so with G3 alone held G2 rests on leakage at about
-* 0.8 V. The turnaround copies then carry tens of uA, and MPZS and MNZD lift VX, which opens a second
+* G2 is held at VDD because A2's tail is a G3 copy, so with G3 alone held G2 rests on leakage well
+* below VDD. The turnaround copies then carry current, and MPZS and MNZD lift VX, which opens a second
 * start path through A3's input pair (runs/adc_stage_startup.md). With G2 at VDD only MNSU is left.
 * G1 is left to the solver, which puts it where MNIN takes IIN.
 .options method=gear klu rshunt=1e13 itl1=1000

@@ -39,4 +39,4 @@ The two set-up commands are `make size`, which comes with the optimiser, and `ma
 
 ## Status
 
-The first sizing in designs/adc_stage/sizing.toml is a hand sizing, explained in designs/adc_stage/sizing-notes.md. runs/adc_stage_bench.md holds its figures on the schematic and runs/adc_stage_bench_extracted.md those after extraction. runs/adc_stage_gain_hand.md compares the gain-error shift after extraction with a hand figure from the supply rails' resistance. runs/adc_stage_rails.md records the supply rails' resistance, that shift and the convergence of the mismatch samples before and after the rails were redrawn. runs/adc_stage_keepalive.md records the keep-alive current that holds the mirror loops at small inputs, and runs/adc_stage_loop.md the loop gain and phase margin of the three op-amp loops. signoff/pending lists what is not met or not built, each with its reason. The locked pending list admits no row of the project's own, so the project rows supply_high and recover are stretch rows until they pass, and signoff prints their figures at every run.
+The first sizing in designs/adc_stage/sizing.toml is a hand sizing, explained in designs/adc_stage/sizing-notes.md. runs/adc_stage_bench.md holds its figures on the schematic and runs/adc_stage_bench_extracted.md those after extraction. runs/adc_stage_gain_hand.md compares the gain-error shift after extraction with a hand figure from the supply rails' resistance. runs/adc_stage_rails.md records the supply rails' resistance, that shift and the convergence of the mismatch samples before and after the rails were redrawn. runs/adc_stage_keepalive.md records the keep-alive current that holds the mirror loops at small inputs, and runs/adc_stage_loop.md the loop gain and phase margin of the three op-amp loops. runs/adc_stage_startup.md records the release from the dead state at full VDD, with and without the start-up device MNSU. signoff/pending lists what is not met or not built, each with its reason. The locked pending list admits no row of the project's own, so the project rows supply_high and recover are stretch rows until they pass, and signoff prints their figures at every run.
