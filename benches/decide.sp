@@ -24,6 +24,9 @@ Vref iref_src iref dc 0
 Xdut iin iref iout d vdd 0 adc_stage
 Ehold iout 0 xdut.vx 0 1
 
+* D's load outside the cell, a register input and its routing. The subtraction switch is inside.
+Cd d 0 10f
+
 .control
 set num_threads=1
 * An operating point that does not converge fails the run, with no fallback to a transient one.

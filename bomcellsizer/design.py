@@ -263,7 +263,8 @@ def stage_circuit(sizing: dict) -> Circuit:
     # keep-alive removal, twice the keep-alive from IOUT and 2c times it from the comparator node
     size, units = _copy(n_unit, n_input, 2 * keepalive, "stage.keepalive")
     build.add("MNKO", "nmos", "IOUT", "G3", "VSS", size, "mirror_n_ref", units)
-    size, units = _copy(n_unit, n_input, 2 * c * keepalive, "stage.keepalive")
+    size, units = _copy(_size(sizing, "unit.nmos_removal", "nmos"), n_input, 2 * c * keepalive,
+                        "stage.keepalive")
     build.add("MNKC", "nmos", "CMP", "G3", "VSS", size, "mirror_n_ref", units)
 
     # pMOS bias for the A1 tail and the starved inverters, its nMOS drain cascoded to VX
@@ -301,13 +302,19 @@ def stage_circuit(sizing: dict) -> Circuit:
     build.add("MPCF", "pmos", "VSS", "X1", "CMP", _size(sizing, "comparator.follower_p", "pmos"),
               "comparator")
     build.add("MPC2S", "pmos", "C2S", "PB", "VDD", starve, "comparator")
-    build.add("MPC2", "pmos", "D", "X1", "C2S", _size(sizing, "comparator.output_p", "pmos"),
+    build.add("MPC2", "pmos", "X2", "X1", "C2S", _size(sizing, "comparator.output_p", "pmos"),
               "comparator")
-    build.add("MNC2", "nmos", "D", "X1", "VSS", _size(sizing, "comparator.output_n", "nmos"),
+    build.add("MNC2", "nmos", "X2", "X1", "VSS", _size(sizing, "comparator.output_n", "nmos"),
               "comparator")
-    build.add("MPC3", "pmos", "DB", "D", "VDD", _size(sizing, "comparator.output_p", "pmos"),
+
+    # DB and D come from unstarved inverters, because 0.25 uA charged D's wiring and load for 1.5 us.
+    build.add("MPC3", "pmos", "DB", "X2", "VDD", _size(sizing, "comparator.output_p", "pmos"),
               "comparator")
-    build.add("MNC3", "nmos", "DB", "D", "VSS", _size(sizing, "comparator.output_n", "nmos"),
+    build.add("MNC3", "nmos", "DB", "X2", "VSS", _size(sizing, "comparator.output_n", "nmos"),
+              "comparator")
+    build.add("MPC4", "pmos", "D", "DB", "VDD", _size(sizing, "comparator.output_p", "pmos"),
+              "comparator")
+    build.add("MNC4", "nmos", "D", "DB", "VSS", _size(sizing, "comparator.output_n", "nmos"),
               "comparator")
     return circuit
 

@@ -186,7 +186,7 @@ def startup_deck(tmp_path: Path, held: str | None) -> Path:
     text = (ROOT / "benches/startup.sp").read_text()
     if held:
         for old, new in ((".ic v(xdut.g3)=0 v(xdut.g2)={vdd}", f".ic {held}"),
-                         ("tran 10n 40u 0 20n", "tran 10n 400u 0 100n"), ("at=39u", "at=399u")):
+                         ("tran 10n 40u 0 20n", "tran 10n 400u 0 20n"), ("at=39u", "at=399u")):
             assert old in text
             text = text.replace(old, new)
     deck = tmp_path / "startup.sp"
