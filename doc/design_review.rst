@@ -218,3 +218,15 @@ Findings of the stage as built
      - high
      - layout/row_layout.py straps each supply source to the tap strip under its row, draws a 2 um Metal2 and Metal3 rail over every strip and joins the rails by Metal2 trunks over both ring sides. The rails are a mesh, not the tree of plan:layout:tree_rails.
      - runs/adc_stage_rails.md (resistance, shift, convergence and size before and after), tests/test_railshift.py (the source-to-pin resistance on hand-made networks) and the signoff run's report.json.
+   * - R10
+     - The comparator's threshold sat as far from IREF/2 as the decide bench's step
+     - On the schematic of 67edd76 a DC sweep put the threshold 5.3 to 10.8 nA above 2 uA at the five corners, against the decide bench's 7.8 nA. The up step ended right only because the transient had not settled within 3 us. MNKC, eight stacked 1 um units, carried 3.1 % more than an eighth of a unit.
+     - high
+     - MNKC is eight stacked units of 0.97 um (bfe5e17), which puts the threshold within 2.7 nA of 2 uA at every corner on the schematic. DB and D come from unstarved inverters, which took the extracted decision from 2.13 to 2.34 us to 1.28 to 1.58 us. The row stays pending, because G2 still slews for about 0.9 us (runs/adc_stage_decision.md).
+     - runs/adc_stage_decision.md (threshold at five corners before and after, and the attempts), the decide bench at every corner after extraction.
+   * - R11
+     - The DC start-up path was only shown together with the supply ramp
+     - benches/powerup.sp starts every node at 0 V with uic, so the ramp's couplings could start the stage as well as MNSU.
+     - medium
+     - benches/startup.sp holds G3 at 0 V and G2 at VDD by .ic without uic at full VDD with IREF present and releases them. The stage leaves that state at every corner, and a copy without MNSU stays dead. From other dead states a copy without MNSU still starts, through A3's input device conducting backwards into G3 once VX rests a threshold above it (runs/adc_stage_startup.md).
+     - The binding rows startup and startup_error, tests/test_benches.py with tests/faults/startup_device_removed.patch, and the listed expected failure test_startup_without_the_startup_device_stays_dead_from_other_states.

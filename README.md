@@ -30,7 +30,7 @@ The two set-up commands are `make size`, which comes with the optimiser, and `ma
 | `make test` | installs requirements.txt, builds the netlist and runs the tests |
 | `make layout` | draws build/gds/adc_stage.gds with KLayout and the kit's PCells |
 | `make lef` | draws the layout and writes build/lef/adc_stage.lef with Magic |
-| `make bench` | runs the residue, decide, power-up and small-step benches at the five corners on the schematic, one run a core or `JOBS=N` at a time, and writes runs/adc_stage_bench.md |
+| `make bench` | runs the residue, decide, power-up, start-up and small-step benches at the five corners on the schematic, one run a core or `JOBS=N` at a time, and writes runs/adc_stage_bench.md |
 | `signoff sim signoff/adc_stage.toml loop --schematic` | runs the loop bench, a command bench that the project's runner does not run, at the five corners on the schematic (leave out --schematic for the extracted layout) |
 | `python3 -m bomcellsizer railshift --record runs/adc_stage_gain_hand.md` | compares a hand figure of the gain-error shift that the extracted supply wiring causes at IIN = 0.25 uA with the residue bench, after `signoff extract signoff/adc_stage.toml` |
 | `python3 -m bomcellsizer montecarlo build/signoff/adc_stage/spec/residue --figure gain_error_signed_pct --count bit_errors` | gives the mean, sigma and 3 sigma bounds of a figure at each corner over the mismatch samples of a signoff run that converged, and names the samples that failed |

@@ -15,7 +15,7 @@ The cost is supply. The signal terms are 4a + 8 + 8c uA at full scale, 10 uA at 
 
 The input and turnaround mirrors are active (A1 and A2), and A3 holds the IREF input at VX. Each op-amp with its mirror device is a two-stage amplifier in unity feedback, so each loop has a Miller capacitor from the mirror gate to its drain, with a triode nMOS in series as the nulling resistor. Without them both loops oscillated, because the gate line and the drain node are two integrators. The A2 resistor has to exceed 1/gm of the turnaround device at its smallest current, or the right-half-plane zero falls below the loop's crossover and A2 rings at ff_cold.
 
-The comparator compares a pMOS copy of 2c IIN from the turnaround line with an nMOS copy of c IREF from the reference line. Both copies have matched partners whose drains sit at VX, so the threshold has no systematic drain-voltage error.
+The comparator compares a pMOS copy of 2c IIN from the turnaround line with an nMOS copy of c IREF from the reference line. Both copies have matched partners whose drains sit at VX, so the threshold has no systematic drain-voltage error. The keep-alive part of the reference side, MNKC, is eight stacked units of 0.97 um, because eight stacked 1 um units carried 3.1 % more than an eighth of a unit and put the threshold 5.3 to 10.8 nA above IREF/2 (runs/adc_stage_decision.md). The second inverter is starved, because X1 rests between the rails while D is low, and two unstarved inverters after it drive DB and D.
 
 The dump node is held at VX by an nMOS follower whose bias diode is stacked on VX. A first version dumped into a pMOS diode at 2.2 V. The subtraction drain then swung by 1.3 V at every decision and kicked the reference gate line through the Cgd of eight units, which moved the comparator's reference copy by tens of nA against a 2 nA signal, and D chattered for several microseconds.
 
@@ -109,8 +109,8 @@ On the schematic the first sizing meets gain_error, decision_errors, supply and 
 
 ## After extraction
 
-The full `signoff run signoff/adc_stage.toml` on the extracted stage gave a decision time of 2.29 to 2.53 us, against 0.62 to 0.81 us on the schematic. A one-off run of the decide bench on the extracted stage at tt, with the inner nodes probed, showed two causes. D is driven by the starved second inverter, whose 0.25 uA now charges the wiring to the D pin, and D took 1.5 us to rise after the comparator had flipped. G2 slews at about a third of its schematic rate, which at 0.75 uA of tail current means about 0.27 pF more on the line, and A2 rings on the down step. A chain of two plain inverters after the starved one was tried on a freshly extracted layout. The decision then ended at the wrong level at tt and ff_cold, so after extraction the threshold lies more than the decide bench's 7.8 nA from 2 uA.
+The decision takes 1.28 to 1.58 us after extraction against 0.52 to 0.71 us on the schematic (runs/adc_stage_decision.md). After the up step G2 slews 0.5 V at A2's tail of IREF/16 for about 0.9 us, and the starved second inverter needs another 0.4 us to lift its output. Before bfe5e17 D itself hung on the starved inverter and rose for 1.5 us, which put the decision at 2.13 to 2.34 us. A faster G2 needs more A2 tail current, which raises A2's crossover at IIN = 0 above what the margin allows, so the row stays pending until the op-amp outputs slew (class AB).
 
-Uncapped residue runs on the extracted stage (runs/adc_stage_bench_extracted.md) show the same drift. The gain error rises from 0.03 to 0.06 % to about 0.2 %, about 8 nA at the near points, and the power-up row reads 0.15 to 0.20 % against 0.001 %. The first layout's source rails were strings along each row, not trees, so the mirror sources sat at different potentials. At IIN = 0.25 uA a hand figure from the extracted VSS and VDD networks, with the schematic's currents and gm/ID, accounted for the shift within a few per cent, and most of it came from the MNTA sources sitting higher on VSS than the MNIN sources (runs/adc_stage_gain_hand.md). The layout now straps each supply source to the tap strip under its row and joins the strips by wide rails, which takes almost all of that shift away (runs/adc_stage_rails.md). These rails are a mesh, not the architecture's tree. The common-centroid arrays of the architecture's layout section are the next step, before any further sizing.
+On the first layout the gain error after extraction rose from 0.03 to 0.06 % to about 0.2 %, about 8 nA at the near points, and the power-up row read 0.15 to 0.20 % against 0.001 %. The first layout's source rails were strings along each row, not trees, so the mirror sources sat at different potentials. At IIN = 0.25 uA a hand figure from the extracted VSS and VDD networks, with the schematic's currents and gm/ID, accounted for the shift within a few per cent, and most of it came from the MNTA sources sitting higher on VSS than the MNIN sources (runs/adc_stage_gain_hand.md). The layout now straps each supply source to the tap strip under its row and joins the strips by wide rails, which takes almost all of that shift away (runs/adc_stage_rails.md). These rails are a mesh, not the architecture's tree. The common-centroid arrays of the architecture's layout section are the next step, before any further sizing.
 
 The extracted residue sweep used to be slow. Each point needed gmin stepping, runs took minutes and some corners did not converge, because the step across the decision failed and the restart from zero failed too. benches/residue.sp now solves the sweep as five DC runs that never cross the decision, the three points next to IREF/2 each alone, with KLU and a 1e13 ohm shunt at every node, and every nominal corner converges in a few seconds (runs/adc_stage_residue_split.md). With the first layout's rails about one mismatch sample in ten found no operating point, most of them at ff_cold. All of them converged once the VDD and VSS resistor networks of the extraction were merged into single nodes, while merging the signal wiring alone cleared only half, so the rail networks made the solve fragile (runs/adc_stage_residue_split.md). With the redrawn rails every sample converges (runs/adc_stage_rails.md).
