@@ -255,3 +255,19 @@ def test_missing_nulling_bias_is_named(sizing, part):
     del sizing["nulling_bias"][part]
     with pytest.raises(SizingError, match=f"nulling_bias.{part}"):
         stage_circuit(sizing)
+
+
+def test_comparator_keepalive_removal_uses_its_own_unit(sizing):
+    sizing["unit"]["nmos_removal"]["w"] = 0.9
+    devices = [device for device in stage_circuit(sizing).devices if device.name.startswith("MNKC")]
+    assert len(devices) == 8
+    assert {device.w for device in devices} == {0.9}
+    assert {device.w for device in stage_circuit(sizing).devices if device.name.startswith("MNKO")} == {1.0}
+
+
+def test_d_and_db_come_from_unstarved_inverters(sizing):
+    devices = {device.name: device for device in stage_circuit(sizing).devices}
+    assert (devices["MPC2"].d, devices["MPC2"].s) == ("X2", "C2S")
+    assert (devices["MPC3"].d, devices["MPC3"].g, devices["MPC3"].s) == ("DB", "X2", "VDD")
+    assert (devices["MPC4"].d, devices["MPC4"].g, devices["MPC4"].s) == ("D", "DB", "VDD")
+    assert (devices["MNC4"].d, devices["MNC4"].g, devices["MNC4"].s) == ("D", "DB", "VSS")
