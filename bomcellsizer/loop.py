@@ -17,6 +17,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from bomcellsizer import spice
+from bomcellsizer.figures import format_figure
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/loop.sp"
@@ -258,7 +259,7 @@ def main() -> int:
         print(f"loop: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {format_figure(value)}")
     return 0
 
 

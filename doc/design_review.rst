@@ -145,7 +145,7 @@ Second review
      - The mirror devices' gm moves with IIN, so a loop measured at one input current can pass while it rings at another.
      - high
      - benches/loop.sp runs Tian's probe at nine inputs from 0 to 4 uA, 31.25 nA either side of the threshold included, and bomcellsizer/loop.py reports the worst over loops and inputs (5f803ab).
-     - The rows loop_gain and phase_margin at every corner after extraction (runs/adc_stage_loop.md), and tests/test_loop.py on a loop known by hand.
+     - The rows loop_gain and phase_margin at every corner after extraction (runs/adc_stage_loop.md), and tests/test_loop.py on a loop whose figures follow in closed form.
 
 Review of the stage as built
 ----------------------------

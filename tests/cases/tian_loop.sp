@@ -1,4 +1,4 @@
-tian_loop: a two-pole loop of ideal transconductors, known by hand, broken by the loop bench's probe
+tian_loop: a two-pole loop of ideal transconductors with closed-form figures, broken by the loop bench's probe
 
 * driver, inverting, 100 uS into 100 kohm and 2 pF
 Gdrive drive 0 middle 0 100u

@@ -78,4 +78,4 @@ For A1 on ZG, CA1 of 20 um reached 40.9 deg and 22 um 43.3 deg at ff_cold and II
 
 ## Check against a hand loop
 
-tests/test_loop.py runs the probe on a loop of two ideal transconductors, T(s) = 100 / ((1 + s/p1)(1 + s/p2)) with p1 = 1/(50 kohm 2 pF) and p2 = 1/(1 Mohm 10 pF), whose gain of 40 dB, unity frequency of 1.251 MHz and margin of 52.56 deg follow by hand. The probe's return ratio matches T(s) within 1e-4 at every frequency, and the figures match within 0.01 dB, 1 % and 0.3 deg.
+tests/test_loop.py runs the probe on a loop of two ideal transconductors, T(s) = 100 / ((1 + s/p1)(1 + s/p2)) with p1 = 1/(50 kohm 2 pF) and p2 = 1/(1 Mohm 10 pF), whose gain of 40 dB, unity frequency of 1.251 MHz and margin of 52.56 deg follow in closed form. The probe's return ratio matches T(s) within 1e-4 at every frequency, and the figures match within 0.01 dB, 1 % and 0.3 deg.
