@@ -41,4 +41,6 @@ Faster variants were tried on schematic netlists with the extracted wiring capac
 | and A2's tail 1.0 uA | 0.79 / 0.85 / ends wrong | 43 |
 | A2 pair 0.3/10 um, one to four in series, CA2 12 to 20 um, tail 0.5 or 1.0 uA | 1.12 to 2.72, or ends wrong | 29 to 73 |
 
+An nMOS from G2 to T with its gate on VX, which conducts only once T falls a threshold below VX, was added to the schematic of bfe5e17 to pull G2 down during the up step. It changed nothing (0.52 to 0.70 us) and left the gain error as it was, because T falls only about 0.6 V below VX, near the device's threshold.
+
 A faster G2 needs more tail current, and the tail current raises A2's crossover at IIN = 0, where the second pole gm(MPTA)/C(G2) is lowest. A pair with a lower gm/ID keeps the crossover but slows the small-signal settling that the 1.95 nA decision also needs. The decision row therefore needs the slewing op-amp outputs (class AB) that the architecture names, or a keep-alive large enough to raise gm(MPTA) at IIN = 0, and the supply budget leaves 0.44 uA at IREF = 4.4 uA for either.
