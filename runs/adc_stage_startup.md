@@ -6,7 +6,7 @@ live_us is the time after release from which IREF stays within 50 mV of VX. A3 h
 
 ## The stage
 
-Commands at commit f1b7621: `python3 -m bomcellsizer bench adc_stage startup` on the schematic, and the same with `--netlist build/extracted/adc_stage.spice` after `make layout` and `signoff extract signoff/adc_stage.toml`.
+Commands at commit 505f708: `python3 -m bomcellsizer bench adc_stage startup` on the schematic, and the same with `--netlist build/extracted/adc_stage.spice` after `make layout` and `signoff extract signoff/adc_stage.toml`.
 
 | corner | live_us, schematic | error_pct, schematic | live_us, extracted | error_pct, extracted |
 |---|---|---|---|---|
@@ -18,7 +18,7 @@ Commands at commit f1b7621: `python3 -m bomcellsizer bench adc_stage startup` on
 
 ## The stage without MNSU
 
-tests/faults/startup_device_removed.patch leaves MNSU out of bomcellsizer/design.py. The netlist of a patched copy of bomcellsizer/ was run with `python3 -m bomcellsizer bench adc_stage startup --netlist NETLIST` at f1b7621, on the schematic only. At every corner the stage stays dead, no figure is printed, and IREF sits on its clamp at the end.
+tests/faults/startup_device_removed.patch leaves MNSU out of bomcellsizer/design.py. The netlist of a patched copy of bomcellsizer/ was run with `python3 -m bomcellsizer bench adc_stage startup --netlist NETLIST` at 505f708, on the schematic only. At every corner the stage stays dead, no figure is printed, and IREF sits on its clamp at the end.
 
 | corner | IREF above VX at 39 us |
 |---|---|
@@ -32,7 +32,7 @@ tests/faults/startup_device_removed.patch leaves MNSU out of bomcellsizer/design
 
 MNSU alone starts the stage from the bench's dead state, but it is not the only start path. Whenever VX rests a threshold above G3, A3's input device MNA3M conducts backwards from A3's tail into G3, and A3's load mirror MPA3O adds as much again. VX is lifted by MPZS and MNZD when G2 rests low, or by IIN through MPKA and MPX when G1 rests low and A1 does not take IIN. Once G3 is up, A3's tail conducts and A3 itself drives G3 up, since IREF is far above VX.
 
-These runs are the tests `python3 -m pytest tests/test_benches.py -k startup --basetemp build/pytest_startup` at f1b7621, at tt on the schematic, with the window stretched to 400 us.
+These runs are the tests `python3 -m pytest tests/test_benches.py -k startup --basetemp build/pytest_startup` at 505f708, at tt on the schematic, with the window stretched to 400 us.
 
 | held by .ic | stage, live_us | stage without MNSU, live_us |
 |---|---|---|
