@@ -23,7 +23,8 @@ At 67edd76 the threshold lay 5.3 to 10.8 nA above 2 uA, as far as the decide ben
 | D from the starved second inverter, 67edd76 | 0.56 to 0.73 | 2.13 to 2.34 | `make bench` and `signoff run` at 67edd76 |
 | two plain inverters after the starved one, on an earlier layout | | ends at the wrong level at tt and ff_cold | designs/adc_stage/sizing-notes.md, section After extraction |
 | comparator leg copied from G1 against PB copies under a cascode on VX, D from an unstarved inverter, on 67edd76 | 0.53 to 0.95 | ends at the wrong level at tt, ff_cold, sf and fs, 2.74 at ss_hot | branch comparator, not merged |
-| MNKC trimmed, DB and D from unstarved inverters, bfe5e17 | 0.52 to 0.71 | 1.28 to 1.58 | `bomcellsizer bench adc_stage decide --netlist build/extracted/adc_stage.spice` at bfe5e17 |
+| MNKC trimmed, DB and D from unstarved inverters, bfe5e17 | 0.52 to 0.71 | 1.28 to 1.58 | `bomcellsizer bench adc_stage decide --netlist build/extracted/adc_stage.spice` at bfe5e17, and the signoff run in the CI run of 55721c1 |
+| A2 slew boost and a second inverter source of about 1 uA | ends at the wrong level at tt, ff_cold, sf and fs, 0.44 at ss_hot | 0.99 to 1.14 | branch slewtry, not merged: `make bench` and the signoff run of a clean-clone CI run at ad8123c |
 
 The comparator leg copied from G1 removes A2 from the decision. Its threshold lay within 0.75 nA of 2 uA on the schematic of a first version built on 1a454b1, and 1.75 nA above 2 uA after extraction at tt and sf. In the extracted transient at tt, though, the input node swung between 0.8 and 1.9 V for 1 us after the step while A1 recovered, VX drifted by 33 mV over 3 us with the nulling-resistor bias current, and the comparator still sat at its trip point 3 us after the step.
 
@@ -41,6 +42,20 @@ Faster variants were tried on schematic netlists with the extracted wiring capac
 | and A2's tail 1.0 uA | 0.79 / 0.85 / ends wrong | 43 |
 | A2 pair 0.3/10 um, one to four in series, CA2 12 to 20 um, tail 0.5 or 1.0 uA | 1.12 to 2.72, or ends wrong | 29 to 73 |
 
+The slew boost gives A2 extra tail current only while it is far from balance. A diode from the tail node to VSS, at 0.26 to 0.36 V at rest, adds tail current once T rises well above VX. For T below VX a copy of half the left branch runs against a G3 copy that sinks 1.2 times that copy at balance, and the shortfall is mirrored into the tail, so the pair carries about 0.27 uA at rest and about 0.47 uA when T is far below VX. It was sized on the same model, and the table gives the worst decide time over the five corners and whether D ended right. It costs 0.08 uA at IREF = 4 uA and 0.09 uA at 4.4 uA in an operating point of the schematic at tt.
+
+| change | decide, worst corner (us) | outcome |
+|---|---|---|
+| tail diode alone, 1/10 or 1/2 um | down step 0.73 to 0.79, up step 1.31 at ss_hot | part of the boost |
+| left-branch detector latching a pMOS into a tail mirror | fast | G2 overshot to 1.38 to 1.49 V, D ended wrong at tt and ff_cold |
+| adaptive tail, mirror gain 2, 3, 4, 6 or 8 | 1.02, 0.93, 0.88, 0.81 or 0.77 at ss_hot | from gain 4 D ended wrong at ff_cold, at 8 also at tt |
+| adaptive tail, mirror gain 16 or 32 | | D ended wrong at tt, ss_hot and ff_cold |
+| gain 2 with A2's tail at 0.35 uA | | D ended wrong at ff_cold, A2 margin 50 deg |
+| gain 2 with CA2 of 24 um | 1.04 | A2 margin 45 deg at ff_cold |
+| gain 3 with the tail diode | 0.93 at ss_hot | A2 margin at least 55 deg, extracted below |
+
+With a mirror gain of 4 or more T dipped 0.6 to 0.8 V below VX during the up step and came back through CA2 at the ordinary tail rate. As a hand figure, (C(T) + CA2) dT/dt at 10 mV/us is about 12 nA, so T ended a few mV above VX when the comparator read it, and that error flipped the 1.95 nA decision back. The threshold stayed within 2.7 nA of 2 uA at every corner with the boost (the same DC sweep). After extraction the boost with mirror gain 3 decided in 0.99 to 1.14 us and met the row at ff_cold only. On the schematic, where the stage has less capacitance, the same boost overshot, and D ended at the wrong level after the up step at tt, ff_cold, sf and fs. A design whose decision depends on its wiring capacitance to end right was not taken over.
+
 An nMOS from G2 to T with its gate on VX, which conducts only once T falls a threshold below VX, was added to the schematic of bfe5e17 to pull G2 down during the up step. It changed nothing (0.52 to 0.70 us) and left the gain error as it was, because T falls only about 0.6 V below VX, near the device's threshold.
 
-A faster G2 needs more tail current, and the tail current raises A2's crossover at IIN = 0, where the second pole gm(MPTA)/C(G2) is lowest. A pair with a lower gm/ID keeps the crossover but slows the small-signal settling that the 1.95 nA decision also needs. The decision row therefore needs the slewing op-amp outputs (class AB) that the architecture names, or a keep-alive large enough to raise gm(MPTA) at IIN = 0, and the supply budget leaves 0.44 uA at IREF = 4.4 uA for either.
+A faster G2 needs more tail current, and the tail current raises A2's crossover at IIN = 0, where the second pole gm(MPTA)/C(G2) is lowest. A pair with a lower gm/ID keeps the crossover but slows the small-signal settling that the 1.95 nA decision also needs. The decision row therefore needs an A2 whose output slews and whose input node T recovers as fast, which a tail boost alone does not give, or a keep-alive large enough to raise gm(MPTA) at IIN = 0. The supply budget leaves 0.44 uA at IREF = 4.4 uA for either.

@@ -28,6 +28,20 @@ The A1 and A2 nulling resistors are gated from the diode MNZD (designs/adc_stage
 
 Both rows pass at every corner after extraction, the phase margin with 11.2 deg to spare at ss_hot. Each loop now has its least margin at IIN = 0, where gm is smallest and the crossover gm(pair)/Cc lies closest to the second pole, and the margin grows with the input instead of falling.
 
+## With the comparator of bfe5e17, 8979299
+
+The comparator's inverter chain grew by two devices and the layout's rows moved. The signoff run of the clean-clone CI run of 8979299 gives after extraction:
+
+| corner | A1 margin (deg) at IIN | A2 margin (deg) at IIN | A3 margin (deg) | least loop gain (dB) | A1 unity (MHz) | A2 unity (MHz) |
+|---|---|---|---|---|---|---|
+| tt | 55.2 at 0 | 58.7 at 0 | 99.9 | 94.7 | 0.56 to 1.10 | 0.30 to 0.32 |
+| ss_hot | 46.6 at 0 | 59.0 at 0 | 89.4 | 93.1 | 0.43 to 1.03 | 0.24 to 0.29 |
+| ff_cold | 57.3 at 0 | 53.1 at 0 | 89.2 | 95.0 | 0.72 to 1.11 | 0.32 to 0.39 |
+| sf | 52.7 at 0 | 58.8 at 0 | 100.3 | 95.1 | 0.57 to 1.13 | 0.31 to 0.33 |
+| fs | 57.6 at 0 | 58.4 at 0 | 98.1 | 94.3 | 0.56 to 1.07 | 0.30 to 0.32 |
+
+A1 now crosses over at 1.03 MHz at ss_hot and IIN = 0, where the layout of 67edd76 gave 0.92 MHz, and keeps 46.6 deg, 1.6 deg above the row. The row passes at every corner, but A1's margin at IIN = 0 is now the stage's thinnest, and the next layout change must be checked against it.
+
 ## Fixed nulling resistors, 1a454b1
 
 The stacks of triode devices had their gates at VDD. The design is that of 1a454b1, unchanged at 5f803ab, where the bench was added. The runs were made with `signoff sim signoff/adc_stage.toml loop --schematic -j 5` and `signoff sim signoff/adc_stage.toml loop -j 3` at 5f803ab.

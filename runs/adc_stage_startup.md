@@ -16,6 +16,20 @@ Commands at commit 505f708: `python3 -m bomcellsizer bench adc_stage startup` on
 | sf | 2.722 | 0.0216 | 2.574 | 0.017 |
 | fs | 2.52 | 0.0263 | 2.322 | 0.0218 |
 
+### With the comparator of bfe5e17
+
+The signoff run in the clean-clone CI run of 55721c1 measured the rows after extraction with the comparator of bfe5e17.
+
+| corner | live_us | error_pct |
+|---|---|---|
+| tt | 2.629 | 0.0203 |
+| ss_hot | 17.16 | 0.0338 |
+| ff_cold | 2.317 | 0.018 |
+| sf | 3.004 | 0.0179 |
+| fs | 2.596 | 0.0227 |
+
+At ss_hot the reference mirror is live 3 us after the release, as at the other corners. G2 then slews down from VDD at A2's tail current and reaches its final value only after 16 us. When it arrives, IREF's node moves 70 mV away from VX for a moment, and live_us counts that excursion. A copy of the deck with the waveforms written out showed this. The row's 20 us leaves 2.8 us at ss_hot, and it is A2's slewing, the same that holds the decision row, that uses up the margin.
+
 ## The stage without MNSU
 
 tests/faults/startup_device_removed.patch leaves MNSU out of bomcellsizer/design.py. The netlist of a patched copy of bomcellsizer/ was run with `python3 -m bomcellsizer bench adc_stage startup --netlist NETLIST` at 505f708, on the schematic only. At every corner the stage stays dead, no figure is printed, and IREF sits on its clamp at the end.

@@ -71,7 +71,7 @@ A fixed resistor cannot hold both ends of the input range. With A2's stack of si
 | A2 | 28 | two 0.3/6 um in series, on ZG | 0.25 to 0.39 | 57.0 at ff_cold, IIN = 0 |
 | A3 | 20 | two 0.3/10 um in series, on VDD | 0.81 to 1.46 | 89.9 at ss_hot |
 
-The figures come from the signoff run of 67edd76 (runs/adc_stage_loop.md). Operating points of the schematic of 67edd76, made with a study script that is not kept in the repository, give the following costs. The bias branch draws about 0.14 uA at full scale and the halved A2 tail saves about 0.27 uA. MNZD's current flows into VX, so VX rises by 39 mV at tt from IIN = 0 to 4 uA. At ss_hot and IIN = 4 uA ZG sits at 2.42 V and the top device of MPZS keeps 0.30 V, the tightest headroom in the stage. The loops cross over lower than with the fixed resistors, so after extraction the 5 nA steps at tt recover within 1.63 us instead of 1.37 us (signoff runs of 67edd76 and 6cea8c2).
+The figures come from the signoff run of 67edd76 (runs/adc_stage_loop.md). With the comparator of bfe5e17 the rows moved, and A1 keeps 46.6 deg at ss_hot and IIN = 0, the stage's thinnest margin. Operating points of the schematic of 67edd76, made with a study script that is not kept in the repository, give the following costs. The bias branch draws about 0.14 uA at full scale and the halved A2 tail saves about 0.27 uA. MNZD's current flows into VX, so VX rises by 39 mV at tt from IIN = 0 to 4 uA. At ss_hot and IIN = 4 uA ZG sits at 2.42 V and the top device of MPZS keeps 0.30 V, the tightest headroom in the stage. The loops cross over lower than with the fixed resistors, so after extraction the 5 nA steps at tt recover within 1.63 us instead of 1.37 us (signoff runs of 67edd76 and 6cea8c2).
 
 ## Step to a small input
 
@@ -105,7 +105,7 @@ The doubling path's ratio sigma is 2.28 %. The figure is 200 times the ratio err
 
 The first sizing keeps the gate lines small so that op-amp tails of 0.5 to 0.75 uA slew them within the 1 us decision row. With the matched area of the previous section the gate lines would carry some 50 times the gate capacitance, and the same tails would need tens of microseconds. The first sizing therefore gives up mc_gain_error and mc_decision_errors, which stay pending. Closing the gap needs op-amp outputs that slew faster than their tail current allows (class AB), paid for inside the 1 uA of supply margin, and is left to the optimiser's issue.
 
-On the schematic the first sizing meets gain_error, decision_errors, supply and decision at all five corners (runs/adc_stage_bench.md, from `make bench`). The worst figures are 0.062 % gain error at ss_hot, 14.05 uA at ff_cold and 0.81 us at ss_hot.
+On the schematic the sizing meets gain_error, decision_errors, supply and decision at all five corners (runs/adc_stage_bench.md, from `make bench` at 55721c1). The worst figures are 0.160 % gain error at ss_hot, 13.24 uA at sf and 0.71 us at ss_hot.
 
 ## After extraction
 
