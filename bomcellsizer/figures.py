@@ -371,6 +371,11 @@ def format_figure(value: float) -> str:
     return f"{value:.6g}"
 
 
+def print_figures(figures: dict[str, float]) -> None:
+    for name, value in figures.items():
+        print(f"{name} = {format_figure(value)}")
+
+
 def main(argv: list[str]) -> int:
     if len(argv) != 1 or argv[0] not in BENCHES:
         print(f"usage: python3 -m bomcellsizer.figures {{{'|'.join(BENCHES)}}}", file=sys.stderr)
@@ -384,8 +389,7 @@ def main(argv: list[str]) -> int:
     except FigureError as error:
         print(f"{argv[0]}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {format_figure(value)}")
+    print_figures(figures)
     return 0
 
 

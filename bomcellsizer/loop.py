@@ -17,7 +17,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from bomcellsizer import spice
-from bomcellsizer.figures import format_figure
+from bomcellsizer.figures import print_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/loop.sp"
@@ -258,8 +258,7 @@ def main() -> int:
     except (LoopError, spice.SpiceError, OSError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {format_figure(value)}")
+    print_figures(figures)
     return 0
 
 
