@@ -16,7 +16,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from bomcellsizer import spice
+from bomcellsizer import design, spice
 from bomcellsizer.figures import print_figures
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,7 +24,7 @@ DECK = ROOT / "benches/loop.sp"
 CELL = "adc_stage"
 # op-amp and the net it drives
 LOOPS = {"a1": "G1", "a2": "G2", "a3": "G3"}
-MOS_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
+MOS_MODELS = set(design.MODEL.values())
 DRIVE = "loop_drive"
 POINTS = re.compile(r"^\s*foreach\s+point\s+(.+?)\s*$", re.MULTILINE)
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -36,16 +36,6 @@ class LoopError(ValueError):
 
 
 # Netlist under test, copied with one loop broken
-
-def logical_lines(text: str) -> list[str]:
-    lines: list[str] = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
 
 def on_net(node: str, net: str) -> bool:
     """A node of the net, or with parasitics one of its pieces NET__*."""
@@ -59,7 +49,7 @@ def probe_netlist(text: str, cell: str, net: str) -> tuple[str, str]:
     The copy gains two ports, loop_drive and the piece of NET that the first moved drain was on
     (the probe's load side). It returns the copy and that piece's name.
     """
-    lines = logical_lines(text)
+    lines = [line for _, line in spice.joined_lines(text)]
     header = re.compile(rf"^\s*\.subckt\s+{re.escape(cell)}(\s|$)", re.IGNORECASE)
     starts = [index for index, line in enumerate(lines) if header.match(line)]
     if len(starts) != 1:

@@ -20,7 +20,7 @@ import numpy
 from bomcellsizer import design, evaluate, figures, spice
 
 BLOCK = "adc_stage"
-MODELS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
+MODELS = {model: kind for kind, model in design.MODEL.items()}
 PASSIVES = {"cap_cmim"}
 RAILS = {"nmos": "VSS", "pmos": "VDD"}
 QUANTITIES = ("ids", "gm", "gmb")
@@ -110,21 +110,11 @@ def micrometres(text: str, source: str) -> float:
     return value
 
 
-def joined_lines(text: str) -> list[tuple[int, str]]:
-    lines: list[tuple[int, str]] = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        if line.startswith("+") and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
-        else:
-            lines.append((number, line))
-    return lines
-
-
 def read_extraction(text: str, source: str) -> Extraction:
     """Resistors and transistors of a flat extracted subcircuit; capacitors carry no DC current."""
     resistors = []
     transistors = []
-    for number, line in joined_lines(text):
+    for number, line in spice.joined_lines(text):
         where = f"{source}:{number}"
         fields = line.split()
         if not fields or fields[0].startswith("*"):

@@ -71,6 +71,17 @@ def read_figures(text: str, source: str) -> dict[str, float]:
     return figures
 
 
+def joined_lines(text: str) -> list[tuple[int, str]]:
+    """Netlist lines with their continuation lines joined, each with its first line's number."""
+    lines: list[tuple[int, str]] = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if line.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        else:
+            lines.append((number, line))
+    return lines
+
+
 def error_lines(text: str) -> list[str]:
     return [line.strip() for line in text.splitlines() if ERROR.search(line)]
 

@@ -130,14 +130,19 @@ def test_smallstep_that_never_recovers_fails(tmp_path):
     assert "smallstep_4u_to_16n.txt: IOUT is" in str(outcome)
 
 
+def apply_fault(copy: Path, patch: str) -> None:
+    """A planted patch of tests/faults/ applied to a copy of the project."""
+    done = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults" / patch)], cwd=copy,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+
 def test_residue_gain_error_of_a_wide_output_unit_against_the_hand_figure(tmp_path):
     """The planted wide output unit, simulated on the schematic, against the hand figure."""
     sizing = tmp_path / "designs/adc_stage/sizing.toml"
     sizing.parent.mkdir(parents=True)
     sizing.write_text((ROOT / "designs/adc_stage/sizing.toml").read_text())
-    patch = ROOT / "tests/faults/mirror_output_wide.patch"
-    done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
+    apply_fault(tmp_path, "mirror_output_wide.patch")
 
     record = tomllib.loads(sizing.read_text())
     widths = record["unit"]
@@ -164,9 +169,7 @@ def startup_netlist(tmp_path: Path, patch: str | None = None) -> Path:
     shutil.copytree(ROOT / "bomcellsizer", copy / "bomcellsizer",
                     ignore=shutil.ignore_patterns("__pycache__"))
     if patch:
-        done = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults" / patch)], cwd=copy,
-                              capture_output=True, text=True)
-        assert done.returncode == 0, done.stdout + done.stderr
+        apply_fault(copy, patch)
     netlist = tmp_path / "adc_stage.spice"
     done = subprocess.run([sys.executable, "-m", "bomcellsizer", "netlist", "adc_stage", "--sizing",
                            str(ROOT / "designs/adc_stage/sizing.toml"), "--out", str(netlist)],
