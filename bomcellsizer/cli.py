@@ -7,7 +7,8 @@ import shlex
 import sys
 from pathlib import Path
 
-from bomcellsizer import design, evaluate, figures, montecarlo, railshift, spice
+from bomcellsizer import (design, equation_cases, equations, evaluate, figures, montecarlo,
+                          railshift, spice)
 
 
 def netlist_command(args: argparse.Namespace) -> int:
@@ -112,6 +113,27 @@ def montecarlo_command(args: argparse.Namespace) -> int:
     return 0
 
 
+def equations_command(args: argparse.Namespace) -> int:
+    command = args.command or shlex.join(["python3", "-m", "bomcellsizer", *args.argv])
+    try:
+        cases = equation_cases.run_all(args.runs)
+        text = equation_cases.record(cases, command)
+    except (equation_cases.CaseError, equations.EquationError, evaluate.ConfigError,
+            spice.SpiceError) as error:
+        print(f"bomcellsizer: {error}", file=sys.stderr)
+        return 1
+    print(text, end="")
+    if args.record:
+        Path(args.record).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.record).write_text(text)
+    unexpected = equation_cases.unexpected(cases)
+    for comparison in unexpected:
+        listed = "listed as a miss" if comparison.key in equation_cases.MISSES else "not listed"
+        print(f"bomcellsizer: {comparison.key} gives a ratio of {comparison.ratio:.3g}, "
+              f"{listed}", file=sys.stderr)
+    return 1 if unexpected else 0
+
+
 def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="bomcellsizer")
     commands = top.add_subparsers(dest="command_name", required=True)
@@ -151,6 +173,14 @@ def parser() -> argparse.ArgumentParser:
     sampled.add_argument("--count", help="also count the samples where this figure is above 0")
     sampled.add_argument("--record", help="also write the table to this Markdown file")
     sampled.set_defaults(run=montecarlo_command)
+
+    hand = commands.add_parser(
+        "equations", help="compare each hand equation with its ngspice case of tests/cases")
+    hand.add_argument("--runs", type=Path, default=equation_cases.RUNS,
+                      help="run folders, default build/runs_equations")
+    hand.add_argument("--record", help="also write the comparison to this Markdown file")
+    hand.add_argument("--command", help="the command named in the record, default this one")
+    hand.set_defaults(run=equations_command)
     return top
 
 
