@@ -7,8 +7,8 @@ import shlex
 import sys
 from pathlib import Path
 
-from bomcellsizer import (design, equation_cases, equations, evaluate, figures, montecarlo,
-                          railshift, spice)
+from bomcellsizer import (design, equation_cases, equations, evaluate, figures, gatestep,
+                          montecarlo, railshift, spice)
 
 
 def netlist_command(args: argparse.Namespace) -> int:
@@ -134,6 +134,26 @@ def equations_command(args: argparse.Namespace) -> int:
     return 1 if unexpected else 0
 
 
+def gatestep_command(args: argparse.Namespace) -> int:
+    command = args.command or shlex.join(["python3", "-m", "bomcellsizer", *args.argv])
+    try:
+        study = gatestep.run_study(args.corner or ["tt"], gatestep.parse_vx(args.vx), args.runs,
+                                   args.jobs)
+        text = gatestep.record(study, command)
+    except (gatestep.GateStepError, equations.EquationError, evaluate.ConfigError) as error:
+        print(f"bomcellsizer: {error}", file=sys.stderr)
+        return 1
+    print(text, end="")
+    if args.record:
+        Path(args.record).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.record).write_text(text)
+    failures = study.failures()
+    if failures:
+        print(f"bomcellsizer: {len(failures)} gate steps failed", file=sys.stderr)
+        return 1
+    return 0
+
+
 def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="bomcellsizer")
     commands = top.add_subparsers(dest="command_name", required=True)
@@ -181,6 +201,21 @@ def parser() -> argparse.ArgumentParser:
     hand.add_argument("--record", help="also write the comparison to this Markdown file")
     hand.add_argument("--command", help="the command named in the record, default this one")
     hand.set_defaults(run=equations_command)
+
+    step = commands.add_parser(
+        "gatestep", help="ideal gate steps on the candidate matched units, and the slew and "
+                         "bandwidth they ask of A1 and A2")
+    step.add_argument("--corner", action="append",
+                      help=f"a corner besides {gatestep.FIT_CORNER}, which the fit uses; "
+                           "repeat for more, default tt")
+    step.add_argument("--vx", default="", help="VX by corner as CORNER=VOLTS,..., default "
+                      + ", ".join(f"{name}={volts:g}" for name, volts in gatestep.VX.items()))
+    step.add_argument("--runs", type=Path, default=gatestep.RUNS,
+                      help="run folders, default build/runs_gatestep")
+    step.add_argument("--jobs", type=int, default=3, help="parallel ngspice runs, default 3")
+    step.add_argument("--record", help="also write the tables to this Markdown file")
+    step.add_argument("--command", help="the command named in the record, default this one")
+    step.set_defaults(run=gatestep_command)
     return top
 
 

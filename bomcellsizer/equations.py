@@ -332,3 +332,25 @@ def worst_leg(drops: Sequence[float]) -> tuple[int, float]:
         raise EquationError("no legs")
     index = max(range(len(drops)), key=lambda leg: abs(drops[leg]))
     return index, drops[index]
+
+
+# Channel delay of a long stack (design review DR21)
+
+# Fitted on the ss_hot gate steps of runs/adc_stage_gatestep.md, where the fit and its spread are
+# recorded.
+CHANNEL_DELAY_K = 1.12
+
+
+def channel_delay(length: float, mobility: float, overdrive: float,
+                  k: float = CHANNEL_DELAY_K) -> float:
+    """Time k L^2 / (mu Vov) for a stacked unit's drain current to settle after an ideal gate step.
+
+    L is the stack's whole length. Vov is VGS - VT of the device at the rail, the stack's own
+    overdrive, and mu is that device's effective mobility gds Ld / (W Cox (Vov - VDS)), with Ld
+    its own length. Both are read at the operating point of the current that the step ends at
+    (bomcellsizer.gatestep takes them from the PSP values vgt, vds and gds). The device at the
+    foot of a stack sits in deep triode, where gds is its channel conductance. k is fitted to
+    settling within 0.39 % of the step.
+    """
+    _positive(length=length, mobility=mobility, overdrive=overdrive, k=k)
+    return k * length ** 2 / (mobility * overdrive)

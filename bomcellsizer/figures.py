@@ -300,11 +300,14 @@ def recover_time(table: dict[str, list[float]], final: float, source: str) -> fl
         raise FigureError(f"{source}: IOUT is {error[-1] * 1e9:.4g} nA from its DC final value "
                           f"{RECOVER_WINDOW_S * 1e6:g} us after the step")
 
-    # The band edge on the side of the last excursion, by linear interpolation
-    edge = math.copysign(RECOVER_BAND_A, error[last])
+    return band_crossing(window_time, error, last, RECOVER_BAND_A) - begin
+
+
+def band_crossing(time: list[float], error: list[float], last: int, band: float) -> float:
+    """Time at which error, outside +/-band at index last and inside after it, meets the band edge."""
+    edge = math.copysign(band, error[last])
     fraction = (error[last] - edge) / (error[last] - error[last + 1])
-    crossing = window_time[last] + fraction * (window_time[last + 1] - window_time[last])
-    return crossing - begin
+    return time[last] + fraction * (time[last + 1] - time[last])
 
 
 def overshoot(table: dict[str, list[float]], final: float, source: str) -> float:

@@ -7,10 +7,13 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from tqdm import tqdm
 
 KIT = "ihp-sg13g2"
 DECK = "run.sp"
@@ -181,12 +184,21 @@ def _outcome(job: Job) -> Result | SpiceError:
         return error
 
 
-def run_many(jobs: list[Job], workers: int | None = None) -> list[Result | SpiceError]:
+def run_many(jobs: list[Job], workers: int | None = None,
+             progress: bool = False) -> list[Result | SpiceError]:
     """Runs jobs on a pool of one worker a core. A failed run comes back as its SpiceError."""
     if not jobs:
         return []
     workers = min(workers or len(os.sched_getaffinity(0)), len(jobs))
-    if workers == 1:
-        return [_outcome(job) for job in jobs]
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(_outcome, jobs))
+    bar = tqdm(total=len(jobs), unit="run", file=sys.stderr, disable=not progress)
+
+    def counted(outcomes):
+        for outcome in outcomes:
+            bar.update()
+            yield outcome
+
+    with bar:
+        if workers == 1:
+            return list(counted(map(_outcome, jobs)))
+        with ProcessPoolExecutor(max_workers=workers) as pool:
+            return list(counted(pool.map(_outcome, jobs)))
