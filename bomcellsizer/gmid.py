@@ -467,28 +467,33 @@ def lookup(kind: str, out: str, gm_id: float, l_um: float, vds: float, vsb: floa
 
 def plot(out: Path, kinds=KINDS, l_um: float = 10.0, vds: float = 1.0, temp: float = 27,
          folder: Path | None = None, note: str = "") -> Path:
-    """gm/ID against ID/W at the five corners, one panel a kind."""
+    """gm/ID against ID/W and ID/W against VGS at the five corners, a column a kind."""
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
 
-    figure, axes = pyplot.subplots(1, len(kinds), figsize=(5 * len(kinds), 4), squeeze=False)
-    for axis, kind in zip(axes[0], kinds):
+    figure, axes = pyplot.subplots(2, len(kinds), figsize=(5 * len(kinds), 8), squeeze=False)
+    for column, kind in enumerate(kinds):
         for corner in CORNERS:
             table = load(kind, corner, temp, folder)
-            vgs = table["VGS"][1:]
-            axis.semilogx(table.look_up("ID_W", VGS=vgs, L=l_um, VDS=vds),
-                          table.look_up("GM_ID", VGS=vgs, L=l_um, VDS=vds), label=corner)
-        axis.set_title(f"{MODEL[kind]}, L = {l_um:g} um, |VDS| = {vds:g} V, {temp:g} C")
-        axis.set_xlabel("ID/W (A/um)")
-        axis.set_ylabel("gm/ID (1/V)")
-        axis.grid(True, which="both", alpha=0.3)
-        axis.legend()
+            vgs = table["VGS"]
+            density = table.look_up("ID_W", VGS=vgs, L=l_um, VDS=vds)
+            shown = density > 1e-12
+            axes[0][column].semilogx(density[shown], table.look_up("GM_ID", VGS=vgs, L=l_um, VDS=vds)[shown],
+                                     label=corner)
+            axes[1][column].semilogy(vgs[shown], density[shown], label=corner)
+        axes[0][column].set_title(f"{MODEL[kind]}, L = {l_um:g} um, |VDS| = {vds:g} V, {temp:g} C")
+        axes[0][column].set_xlabel("ID/W (A/um)")
+        axes[0][column].set_ylabel("gm/ID (1/V)")
+        axes[1][column].set_xlabel("|VGS| (V)")
+        axes[1][column].set_ylabel("ID/W (A/um)")
+        for axis in axes[:, column]:
+            axis.grid(True, which="both", alpha=0.3)
+            axis.legend()
     figure.tight_layout()
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(out, dpi=100, metadata={"Description": note})
+    figure.savefig(out, dpi=80, metadata={"Description": note})
     pyplot.close(figure)
     return out
-

@@ -303,3 +303,23 @@ def test_plot_draws_the_five_corners(tmp_path):
             shutil.copyfile(FIXTURE / f"{kind}_tt_27.pkl", tmp_path / f"{kind}_{corner}_27.pkl")
     out = gmid.plot(tmp_path / "gmid.png", folder=tmp_path, note="test")
     assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+# The built tables of make tables
+
+SLOW_FIRST = {"nmos": ("ss", "sf", "tt", "fs", "ff"), "pmos": ("ss", "fs", "tt", "sf", "ff")}
+
+
+@pytest.mark.parametrize("kind", gmid.KINDS)
+@pytest.mark.parametrize("temp", gmid.TEMPS)
+def test_built_tables_order_the_corners_by_threshold(kind, temp):
+    vgs = [gmid.operating_point(kind, 10.0, 0.25e-6, 1.0, 1.0, corner=corner, temp=temp).vgs
+           for corner in SLOW_FIRST[kind]]
+    assert vgs == sorted(vgs, reverse=True)
+
+
+@pytest.mark.parametrize("kind", gmid.KINDS)
+def test_built_tables_need_less_gate_voltage_when_hot_below_threshold(kind):
+    cold, room, hot = (gmid.operating_point(kind, 10.0, 0.25e-6, 1.0, 1.0, temp=temp).vgs
+                       for temp in gmid.TEMPS)
+    assert cold > room > hot
