@@ -402,12 +402,17 @@ def _blend(nodes: list[tuple[float, dict[str, float]]], name: str) -> float:
 def _at_node(table, l_um: float, vds: float, vsb: float, id_w: float) -> dict[str, float]:
     vgs_axis = table["VGS"]
     density = np.atleast_1d(table.look_up("ID_W", VGS=vgs_axis, L=l_um, VDS=vds, VSB=vsb))
+    # Drain leakage floors the current at the lowest VGS of a pMOS at high VDS, so the curve is
+    # solved above its last fall, and a density on or below the fall fails.
+    falls = np.flatnonzero(np.diff(density) <= 0)
+    start = int(falls[-1]) + 1 if len(falls) else 0
+    if start and not density[start] < id_w:
+        raise GmidError(f"ID/W does not rise with VGS up to {id_w:.3g} A/um at L = {l_um:g} um, "
+                        f"VDS = {vds:g} V, VSB = {vsb:g} V")
+    density, vgs_axis = density[start:], vgs_axis[start:]
     if not density[0] < id_w < density[-1]:
         raise GmidError(f"ID/W = {id_w:.3g} A/um lies outside the table at L = {l_um:g} um, "
                         f"VDS = {vds:g} V, VSB = {vsb:g} V")
-    if np.any(np.diff(density) <= 0):
-        raise GmidError(f"ID/W does not rise with VGS at L = {l_um:g} um, VDS = {vds:g} V, "
-                        f"VSB = {vsb:g} V")
 
     # Log ID against VGS keeps the exponential below threshold, and gm and gds are taken as
     # ratios to ID at the same VGS, so both interpolation errors cancel.

@@ -254,6 +254,26 @@ def test_garbled_table_fails(tmp_path, change, message):
         gmid.load("nmos", folder=copy_fixture(tmp_path, change))
 
 
+def leakage_floor(table):
+    table["ID"][:, 0] = 1.5 * table["ID"][:, 2]
+
+
+def test_leakage_floor_at_the_lowest_vgs_leaves_the_rising_part(tmp_path):
+    floored = copy_fixture(tmp_path, leakage_floor)
+    kept = gmid.operating_point("nmos", 10.0, 1e-7, 1.0, 1.0, folder=FIXTURE)
+    found = gmid.operating_point("nmos", 10.0, 1e-7, 1.0, 1.0, folder=floored)
+    assert found.vgs == pytest.approx(kept.vgs, rel=1e-9)
+    assert found.gm_id == pytest.approx(kept.gm_id, rel=1e-9)
+
+
+def test_density_within_the_leakage_floor_fails(tmp_path):
+    floored = copy_fixture(tmp_path, leakage_floor)
+    table = gmid.load("nmos", folder=floored)
+    rising_from = float(table.look_up("ID_W", VGS=table["VGS"][1], L=10.0, VDS=1.0, VSB=0.0))
+    with pytest.raises(GmidError, match="does not rise with VGS up to"):
+        gmid.operating_point("nmos", 10.0, rising_from / 1.1, 1.0, 1.0, folder=floored)
+
+
 def test_table_that_is_not_a_pickle_fails(tmp_path):
     (tmp_path / "nmos_tt_27.pkl").write_bytes(b"L VGS VDS\n0.6 0 0\n")
     with pytest.raises(GmidError, match="not a table"):
