@@ -523,7 +523,10 @@ class Stage:
         return quadrature(self.keepalive_sources("MNKO", 2 * self.ika))
 
     def opamp_offset(self, name: str) -> float:
-        """Input offset sigma in V of A1 or A2, the pair's and the load's ratio over the pair's gm/ID."""
+        """Input offset sigma in V of A1 or A2, the pair's and the load's ratio over the pair's gm/ID.
+
+        The pair is read with its source on its body, at VSB = 0.
+        """
         bias = self.bias(FULL_SCALE_A / 2)
         pair_kind = "pmos" if name == "A1" else "nmos"
         pair_prefix, load_prefix = ("MP", "MN") if pair_kind == "pmos" else ("MN", "MP")
@@ -966,10 +969,10 @@ def ask_opamps(stage: Stage, doubling: Ask, target: dict[float, float]) -> Opamp
         load = stage.tables.diode(load_side, half)
         allowed = (offset * pair.gm_id) ** 2 / 2
         for kind, found, out in ((pair_kind, pair, pair_area), (load_kind, load, load_area)):
-            mismatch = stage.mismatch[kind]
-            spread = (found.gm_id * mismatch.avt) ** 2 + mismatch.abeta ** 2
-            # Two devices of area A give a ratio variance of 2 spread / A.
-            out[name] = 2 * spread / allowed * 1e12
+            per_square_um = equations.device_current_sigma(stage.mismatch[kind], found.gm_id,
+                                                           1e-6, 1e-6)
+            # Two devices of A um2 give a ratio variance of 2 sigma^2 / A.
+            out[name] = 2 * per_square_um ** 2 / allowed
     return OpampAsk(offset, sensitivity, pair_area, load_area)
 
 
@@ -1112,6 +1115,15 @@ class CrossCheck:
     mirrors: list[tuple[MonteCarloMirror, float]]
     first_sizing_pct: float
     stage_pct: dict[str, float]
+    larger_twins_pct: float
+
+
+def larger_twins(sizing: dict) -> dict:
+    """The sizing with MPX and MPKA four times larger at the same W/L."""
+    found = {**sizing, "comparator": dict(sizing["comparator"])}
+    twin = sizing["comparator"]["inverter_p"]
+    found["comparator"]["inverter_p"] = {**twin, "w": 2 * twin["w"], "l": 2 * twin["l"]}
+    return found
 
 
 # The sizing notes' figure for the first doubling path, and the stage's measured Monte Carlo
@@ -1119,6 +1131,9 @@ class CrossCheck:
 # extraction at ff_cold (architecture, Matching).
 NOTES_FIRST_DOUBLING_PCT = 4.6
 MEASURED_STAGE_PCT = {"tt": 11.17, "ff_cold": 43.5 / SIGMAS}
+# The sizing notes' twins of two by two 1 x 2 um devices, four times the area at the same W/L,
+# measured 10.43 % at tt on the schematic.
+MEASURED_LARGER_TWINS_PCT = 10.43
 
 
 # After extraction 91 of 200 samples, 40 at each corner, decided one of the near points wrongly
@@ -1139,8 +1154,10 @@ def cross_check(sizing: dict, folder: Path | None = None, source=gmid) -> CrossC
     typical = stages["tt"]
     mirrors = [(run, lone_mirror(typical.tables, typical.mismatch, run, typical.vdd))
                for run in MATCHING_RUNS]
+    twins = stage_at(larger_twins(sizing), "tt", IREF_A, folder, source)
     return CrossCheck(mirrors, first_sizing_doubling(typical),
-                      {corner: stage.point(SMALL_A).total_pct for corner, stage in stages.items()})
+                      {corner: stage.point(SMALL_A).total_pct for corner, stage in stages.items()},
+                      twins.point(SMALL_A).total_pct)
 
 
 # Record
@@ -1272,6 +1289,9 @@ def cross_check_lines(check: CrossCheck, analysis: Analysis) -> list[str]:
     for corner, measured in MEASURED_STAGE_PCT.items():
         lines.append(f"| {titles[corner]} | {measured:.2f} | {check.stage_pct[corner]:.2f} | "
                      f"{check.stage_pct[corner] / measured:.2f} |")
+    lines.append(f"| stage at tt with twins MPX and MPKA four times larger | "
+                 f"{MEASURED_LARGER_TWINS_PCT:.2f} | {check.larger_twins_pct:.2f} | "
+                 f"{check.larger_twins_pct / MEASURED_LARGER_TWINS_PCT:.2f} |")
     return lines
 
 

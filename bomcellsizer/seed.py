@@ -536,6 +536,12 @@ def derive(limits: budget.Limits, folder: Path | None = None, source=gmid,
     return Seed(deriver.sizing, top, asks, found, count, deriver.notes)
 
 
+def first_sizing(limits: budget.Limits | None = None, folder: Path | None = None,
+                 source=gmid) -> dict:
+    """The seed's sizing, as bomcellsizer.design.stage_circuit takes it."""
+    return derive(limits or budget.read_limits(), folder, source).sizing
+
+
 # TOML
 
 def _value(value) -> str:

@@ -363,3 +363,9 @@ def test_budget_command_of_a_missing_sizing_fails(tmp_path, fake_tables, capsys)
     assert cli.main(["budget", "--sizing", str(tmp_path / "none.toml"), "--record", str(record)]) == 1
     assert "cannot read" in capsys.readouterr().err
     assert not record.exists()
+
+
+def test_larger_twins_keep_their_w_over_l(sizing):
+    found = budget.larger_twins(sizing)
+    assert found["comparator"]["inverter_p"] == {"w": 2.0, "l": 4.0}
+    assert sizing["comparator"]["inverter_p"] == {"w": 1.0, "l": 2.0}

@@ -106,6 +106,12 @@ def test_seed_is_accepted_by_the_netlist_generator(derived):
     assert {device.name.split("_")[0] for device in circuit.devices} >= {"MNIN", "MPOU", "MNKC"}
 
 
+def test_first_sizing_is_a_dict_the_generator_takes():
+    found = seed.first_sizing(LIMITS, source=LongChannel())
+    assert isinstance(found, dict)
+    assert design.stage_circuit(found).name == "adc_stage"
+
+
 def test_seed_has_every_key_of_the_hand_sizing(derived):
     hand = seed.flatten(design.load_sizing(SIZING))
     found = seed.flatten(derived.sizing)
