@@ -2,12 +2,17 @@ PYTHON ?= python3
 BOMCELLSIZER = $(PYTHON) -m bomcellsizer
 BENCH_RECORD = runs/adc_stage_bench.md
 
-.PHONY: netlist layout lef bench test size
+.PHONY: netlist tables layout lef bench test size
 
 netlist: build/netlist/adc_stage.spice
 
 build/netlist/adc_stage.spice: designs/adc_stage/sizing.toml bomcellsizer/design.py
 	$(BOMCELLSIZER) netlist adc_stage
+
+tables: build/gmid/gmid_corners.png
+
+build/gmid/gmid_corners.png: bomcellsizer/gmid.py
+	$(BOMCELLSIZER) tables $(if $(JOBS),--jobs $(JOBS)) --plot $@
 
 layout:
 	@test -n "$(PDK_ROOT)" || { echo "make layout: PDK_ROOT is not set" >&2; exit 1; }
@@ -24,7 +29,7 @@ bench: build/netlist/adc_stage.spice
 
 test:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
-	$(MAKE) netlist layout
+	$(MAKE) netlist tables layout
 	$(PYTHON) -m pytest; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "make test: pytest collected no tests" >&2; fi; \
 	exit $$status

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import functools
 import math
 import pickle
 import re
@@ -341,13 +342,23 @@ def read_table(path: Path) -> dict:
 
 def load(kind: str, corner: str = "tt", temp: float = 27, folder: Path | None = None):
     """A pygmid Lookup of one table."""
-    from pygmid import Lookup
-
     if kind not in KINDS:
         raise GmidError(f"no device kind {kind!r}, only {', '.join(KINDS)}")
-    path = Path(folder or TABLES) / table_name(kind, corner, temp)
-    read_table(path)
-    return Lookup(str(path))
+    path = (Path(folder or TABLES) / table_name(kind, corner, temp)).resolve()
+    try:
+        stamp = path.stat()
+    except OSError:
+        stamp = None
+    # The file's size and time are in the key, so a rebuilt or edited table is read again.
+    return _lookup(str(path), (stamp.st_mtime_ns, stamp.st_size) if stamp else None)
+
+
+@functools.lru_cache(maxsize=64)
+def _lookup(path: str, stamp: tuple[int, int] | None):
+    from pygmid import Lookup
+
+    read_table(Path(path))
+    return Lookup(path)
 
 
 # Lookups

@@ -42,7 +42,7 @@ def test_simple_mirror_pole():
 
 def test_active_mirror_load_as_the_thesis_writes_it():
     load = equations.active_mirror_load(c_gs=50e-15, c_gb=5e-15, c_gd=1e-15, open_loop_gain=100)
-    assert load == pytest.approx(150e-15 + 15e-15 + 1.01e-15)
+    assert load == pytest.approx(150e-15 + 15e-15 + 1.01e-15, abs=0)
 
 
 def test_active_mirror_pole_from_its_parts_and_whole():
