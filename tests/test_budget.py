@@ -223,8 +223,8 @@ def test_converting_average_is_dc_plus_charge_over_the_period():
 
 
 def test_mim_capacitance_from_the_kit():
-    assert budget.read_cmim("typ") == pytest.approx((1.5e-15, 40e-18))
-    assert budget.read_cmim("bcs")[0] == pytest.approx(0.9 * 1.5e-15)
+    assert budget.read_cmim("typ") == pytest.approx((1.5e-15, 40e-18), abs=0)
+    assert budget.read_cmim("bcs")[0] == pytest.approx(0.9 * 1.5e-15, abs=0)
 
 
 def test_mim_of_an_unknown_kit_fails():
@@ -320,7 +320,8 @@ def test_a_stack_beyond_the_tables_is_read_by_its_w_over_l():
     tables = budget.Tables("tt", 27, source=Short())
     long, short = tables.point("nmos", 400.0, 1e-7, 4.0, 1.0), tables.point("nmos", 200.0, 1e-7, 2.0, 1.0)
     assert long.vgs == pytest.approx(short.vgs) and long.gm_id == pytest.approx(short.gm_id)
-    assert long.cgg == pytest.approx(4 * short.cgg) and long.gds == pytest.approx(short.gds / 2)
+    assert long.cgg == pytest.approx(4 * short.cgg, abs=0)
+    assert long.gds == pytest.approx(short.gds / 2, abs=0)
 
 
 def test_near_decision_errors_of_an_offset_at_the_near_points():

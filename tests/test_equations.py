@@ -175,8 +175,8 @@ def test_unusable_inputs_fail(call, message):
 
 def test_kit_mismatch_coefficients():
     mismatch = equations.read_mismatch()
-    assert mismatch["nmos"] == Mismatch("nmos", pytest.approx(7e-9), pytest.approx(5e-9))
-    assert mismatch["pmos"] == Mismatch("pmos", pytest.approx(4.5e-9), pytest.approx(4e-9))
+    assert mismatch["nmos"] == Mismatch("nmos", pytest.approx(7e-9, abs=0), pytest.approx(5e-9, abs=0))
+    assert mismatch["pmos"] == Mismatch("pmos", pytest.approx(4.5e-9, abs=0), pytest.approx(4e-9, abs=0))
 
 
 @pytest.fixture
@@ -193,7 +193,7 @@ def kit_copy(tmp_path, monkeypatch):
 
 def test_copied_kit_file_reads_alike(kit_copy):
     assert equations.mismatch_path() == kit_copy
-    assert equations.read_mismatch()["nmos"].avt == pytest.approx(7e-9)
+    assert equations.read_mismatch()["nmos"].avt == pytest.approx(7e-9, abs=0)
 
 
 def test_missing_mismatch_file_fails(kit_copy):
