@@ -388,6 +388,9 @@ class Stage:
     vdd: float
     iref: float = IREF_A
     mismatch: dict[str, equations.Mismatch] = field(default_factory=dict)
+    # A budget model of a topology whose matched path carries this share of IREF as keep-alive,
+    # in place of the sizing's share. The netlist keeps the sizing's.
+    keepalive_model: float | None = None
 
     def __post_init__(self):
         try:
@@ -396,6 +399,8 @@ class Stage:
             raise BudgetError(f"sizing: {error}") from None
         stage = self.sizing["stage"]
         self.a, self.c, self.keepalive_share = stage["a"], stage["c"], stage["keepalive"]
+        if self.keepalive_model is not None:
+            self.keepalive_share = self.keepalive_model
         if not self.mismatch:
             try:
                 self.mismatch = equations.read_mismatch()
@@ -426,6 +431,8 @@ class Stage:
              vds: float) -> float:
         """The current of a side on the reference side's gate line."""
         reference_side, copy_side = self.side(reference), self.side(name)
+        if reference_current == 0:
+            return 0.0
         if (copy_side.kind, copy_side.w, copy_side.l, vds) == \
                 (reference_side.kind, reference_side.w, reference_side.l, reference_vds):
             return reference_current * copy_side.units / reference_side.units
@@ -561,7 +568,7 @@ class Stage:
         weight = weights(iin, self.iref, self.ika)
         sigma = {"doubling": self.doubling(iin),
                  "iref_copy": self.iref_copy() if weight["iref_copy"] else 0.0,
-                 "keepalive": self.keepalive(),
+                 "keepalive": self.keepalive() if weight["keepalive"] else 0.0,
                  "opamps": self.opamps(iin)}
         return PointBudget(iin, self.iref, tuple(Term(group, weight[group], sigma[group])
                                                  for group in GROUPS))
@@ -577,7 +584,7 @@ class Stage:
             self.mirror("MNIN", held, n_vds, "MNTA", self.a * held, n_vds),
             self.mirror("MPTA", self.a * held, p_vds, "MPCM", 2 * self.c * held, p_vds))
         keepalive = 2 * self.c * self.ika * quadrature(
-            self.keepalive_sources("MNKC", 2 * self.c * self.ika))
+            self.keepalive_sources("MNKC", 2 * self.c * self.ika)) if self.ika else 0.0
         reference = self.c * self.iref * self.mirror("MNRF", self.iref, n_vds, "MNCR",
                                                      self.c * self.iref, n_vds)
         # The first inverter trips where MNC1 carries MPC1S's current, VX where MNX carries the
@@ -592,7 +599,8 @@ class Stage:
                      * self.side(name).units
                      for name, current, vds in (("MPCM", 2 * self.c * held, p_vds),
                                                 ("MNCR", self.c * self.iref, n_vds),
-                                                ("MNKC", 2 * self.c * self.ika, n_vds)))
+                                                ("MNKC", 2 * self.c * self.ika, n_vds))
+                     if current > 0)
         return {"leg": leg / self.c, "keepalive": keepalive / self.c,
                 "reference": reference / self.c, "trip": trip * drains / self.c}
 
@@ -1004,11 +1012,14 @@ def rest_area(stage: Stage) -> float:
                      if base_name(device) not in replaced)
 
 
-def asks(stage: Stage, limits: Limits, split: dict = SPLIT) -> Asks:
+def asks(stage: Stage, limits: Limits, split: dict = SPLIT,
+         lengths=CANDIDATE_LENGTHS_UM) -> Asks:
+    """The asks of every group from the candidate lengths, or from lengths by group."""
     weight_of = lambda point: weights(point, stage.iref, stage.ika)
     mirrors = group_mirrors(stage)
     groups = {group: ask_group(stage, group, mirrors[group],
-                               targets(limits.sigma_pct, weight_of, group, split))
+                               targets(limits.sigma_pct, weight_of, group, split),
+                               lengths[group] if isinstance(lengths, dict) else lengths)
               for group in mirrors}
     opamps = ask_opamps(stage, groups["doubling"], targets(limits.sigma_pct, weight_of, "opamps", split))
     return Asks(groups, opamps, rest_area(stage), limits)

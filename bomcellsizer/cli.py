@@ -9,7 +9,7 @@ from pathlib import Path
 
 from bomcellsizer import (design, equation_cases, equations, evaluate, figures, gatestep, gmid,
                           montecarlo, railshift, spice)
-from bomcellsizer import budget, seed
+from bomcellsizer import budget, seed, trade
 
 
 def netlist_command(args: argparse.Namespace) -> int:
@@ -213,6 +213,26 @@ def seed_command(args: argparse.Namespace) -> int:
     return 0
 
 
+def trade_command(args: argparse.Namespace) -> int:
+    command = args.command or shlex.join(["python3", "-m", "bomcellsizer", *args.argv])
+    try:
+        found = trade.run(budget.read_limits(), tuple(args.length or trade.SWEEP_LENGTHS_UM),
+                          folder=args.tables, runs=args.runs, workers=args.jobs)
+        text = trade.record(found, command, evaluate.commit_name())
+    except (trade.TradeError, budget.BudgetError, gatestep.GateStepError,
+            evaluate.ConfigError) as error:
+        print(f"bomcellsizer: {error}", file=sys.stderr)
+        return 1
+    print(text, end="")
+    if args.record:
+        Path(args.record).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.record).write_text(text)
+    if found.failures:
+        print(f"bomcellsizer: {len(found.failures)} operating-point runs failed", file=sys.stderr)
+        return 1
+    return 0
+
+
 def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="bomcellsizer")
     commands = top.add_subparsers(dest="command_name", required=True)
@@ -307,6 +327,19 @@ def parser() -> argparse.ArgumentParser:
     seeded.add_argument("--record", help="also write the comparison to this Markdown file")
     seeded.add_argument("--command", help="the command named in the record, default this one")
     seeded.set_defaults(run=seed_command)
+
+    traded = commands.add_parser(
+        "trade", help="the trade between matching, speed, area and supply over the matched unit "
+                      "length, with the bound on mc_gain_error that the speed rows leave")
+    traded.add_argument("--length", type=float, action="append",
+                        help="a matched unit length in um; repeat for more, default the sweep")
+    traded.add_argument("--tables", type=Path, help="gm/ID tables, default build/gmid")
+    traded.add_argument("--runs", type=Path, default=trade.RUNS,
+                        help="run folders, default build/runs_trade")
+    traded.add_argument("--jobs", type=int, default=3, help="parallel ngspice runs, default 3")
+    traded.add_argument("--record", help="also write the tables to this Markdown file")
+    traded.add_argument("--command", help="the command named in the record, default this one")
+    traded.set_defaults(run=trade_command)
     return top
 
 

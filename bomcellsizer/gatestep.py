@@ -247,18 +247,33 @@ def step_deck(case: Case, config: evaluate.Config, gates: dict[float, float]) ->
     # The run goes on for a hundredth of a phase, so that the last window ends inside the data.
     stop = (len(voltages) + 0.01) * phase
     lines = [f"tran {phase / PHASE_POINTS:.6g} {stop:.6g} 0 {phase / PHASE_POINTS:.6g}",
-             f"wrdata {STEP_TABLE} v(gate) i(Vd)"]
-    for level, current in enumerate(case.levels):
-        lines += op_lines(case, level, gates[current])
-    lines += ["let toxo_factor = v(toxo)", "print toxo_factor"]
+             f"wrdata {STEP_TABLE} v(gate) i(Vd)", *operating_lines(case, gates)]
     return "\n".join([
         title,
         "* Gear, as in the stage's transient benches (design review DR20)",
         ".options method=gear",
         *supply_lines(case, config, f"dc {voltages[0]:.9g} {gate_wave(voltages, phase)}"),
-        "* the corner's oxide factor, read back as a voltage",
-        f"Vtoxo toxo 0 {{sg13g2_hv_{case.unit.kind}_toxo}}",
-        *control(lines)]) + "\n"
+        *oxide_lines(case), *control(lines)]) + "\n"
+
+
+def state_deck(case: Case, config: evaluate.Config, gates: dict[float, float]) -> str:
+    """An operating point at each level, with no step."""
+    title = (f"gatestep: operating points of the {case.unit.label} unit at {case.corner}, "
+             f"drain at {case.vx:g} V")
+    return "\n".join([title, *supply_lines(case, config, "dc 0"), *oxide_lines(case),
+                      *control(operating_lines(case, gates))]) + "\n"
+
+
+def operating_lines(case: Case, gates: dict[float, float]) -> list[str]:
+    lines = []
+    for level, current in enumerate(case.levels):
+        lines += op_lines(case, level, gates[current])
+    return lines + ["let toxo_factor = v(toxo)", "print toxo_factor"]
+
+
+def oxide_lines(case: Case) -> list[str]:
+    return ["* the corner's oxide factor, read back as a voltage",
+            f"Vtoxo toxo 0 {{sg13g2_hv_{case.unit.kind}_toxo}}"]
 
 
 # Tables and the settling measure
@@ -425,22 +440,35 @@ def read_steps(case: Case, folder: Path, states: dict[float, State]) -> GateStep
 def run_cases(cases: list[Case], runs: Path = RUNS,
               workers: int = 3) -> list[GateStep | GateStepError]:
     """Each case's DC sweep, then its steps; a failed case comes back as its GateStepError."""
+    return after_sweep(cases, runs, workers, "step", step_deck,
+                       lambda case, result, gates: read_steps(case, result.folder,
+                                                              read_states(case, result, gates)))
+
+
+def run_states(cases: list[Case], runs: Path = RUNS,
+               workers: int = 3) -> list[dict[float, State] | GateStepError]:
+    """Each case's DC sweep, then its operating points by current; a failed case as its error."""
+    return after_sweep(cases, runs, workers, "op", state_deck, read_states)
+
+
+def after_sweep(cases: list[Case], runs: Path, workers: int, stage: str, deck, read) -> list:
+    """Each case's DC sweep, then the deck of stage at the swept gates, read by read."""
     try:
         config = evaluate.load_config(BLOCK)
     except evaluate.ConfigError as error:
         raise GateStepError(str(error)) from None
     sweeps = spice.run_many([spice.Job(case.folder(runs, "dc"), dc_deck(case, config))
                              for case in cases], workers)
-    outcomes: list[GateStep | GateStepError] = []
+    outcomes: list = []
     pending = []
     for case, sweep in zip(cases, sweeps):
         try:
             if isinstance(sweep, spice.SpiceError):
                 raise GateStepError(str(sweep))
             gates = sweep_gates(case, sweep.folder)
-            outcomes.append(GateStepError("no step run"))
+            outcomes.append(GateStepError(f"no {stage} run"))
             pending.append((len(outcomes) - 1, case, gates,
-                            spice.Job(case.folder(runs, "step"), step_deck(case, config, gates))))
+                            spice.Job(case.folder(runs, stage), deck(case, config, gates))))
         except GateStepError as error:
             outcomes.append(error)
 
@@ -449,7 +477,7 @@ def run_cases(cases: list[Case], runs: Path = RUNS,
         try:
             if isinstance(result, spice.SpiceError):
                 raise GateStepError(str(result))
-            outcomes[index] = read_steps(case, result.folder, read_states(case, result, gates))
+            outcomes[index] = read(case, result, gates)
         except GateStepError as error:
             outcomes[index] = error
     return outcomes

@@ -501,8 +501,9 @@ def shortfalls(found: budget.Budget, limits: budget.Limits) -> dict[str, float]:
 
 
 def derive(limits: budget.Limits, folder: Path | None = None, source=gmid,
-           rounds: int = ROUNDS) -> Seed:
-    corner = budget.corner_of(CORNER)
+           rounds: int = ROUNDS, lengths=budget.CANDIDATE_LENGTHS_UM,
+           corner_name: str = CORNER) -> Seed:
+    corner = budget.corner_of(corner_name)
     try:
         vdd_least = min(found.vdd for found in evaluate.load_config(budget.BLOCK).corners)
     except evaluate.ConfigError as error:
@@ -510,7 +511,7 @@ def derive(limits: budget.Limits, folder: Path | None = None, source=gmid,
     tables = budget.Tables(corner.process, corner.temp, folder, source)
     top = topology(limits)
     deriver = Deriver(top, limits, tables, corner.vdd, vdd_least)
-    asks = budget.asks(deriver.stage(), limits)
+    asks = budget.asks(deriver.stage(), limits, lengths=lengths)
     for count in range(1, rounds + 1):
         deriver.matched(asks)
         stage = deriver.stage()
@@ -524,7 +525,7 @@ def derive(limits: budget.Limits, folder: Path | None = None, source=gmid,
         deriver.resistors(stage)
         deriver.opamps(stage, asks)
         stage = deriver.stage()
-        found = budget.budget(stage, limits, CORNER)
+        found = budget.budget(stage, limits, corner_name)
         misses = shortfalls(found, limits)
         if found.met:
             break
