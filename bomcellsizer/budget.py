@@ -893,7 +893,7 @@ def group_mirrors(stage: Stage) -> dict[str, list[Mirror]]:
     currents = stage.bias(FULL_SCALE_A / 2).currents
     n_vds, p_vds = stage.matched_vds("nmos", vx), stage.matched_vds("pmos", vx)
     held = {point: point + stage.ika for point in SPLIT}
-    full_held = (IREF_HIGH_A + stage.ika) * high
+    full_held = (stage.iref + stage.ika) * high
     fixed = lambda current: {point: current for point in SPLIT}
     return {
         "doubling": [

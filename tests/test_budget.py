@@ -284,6 +284,13 @@ def test_a_split_without_a_weighing_group_fails():
         budget.targets(LIMIT, lambda point: weights(point, IREF, KEEPALIVE), "keepalive", split)
 
 
+def test_full_scale_of_the_doubling_path_is_iref_and_keepalive_both_ten_percent_high(flat):
+    input_mirror, turnaround = budget.group_mirrors(flat)["doubling"]
+    full = (flat.iref + flat.ika) * budget.IREF_HIGH_A / flat.iref
+    assert input_mirror.full == pytest.approx(full, rel=1e-12, abs=0)
+    assert turnaround.full == pytest.approx(flat.a * full, rel=1e-12, abs=0)
+
+
 def test_ask_takes_the_least_area_that_meets_in_both_orders(flat):
     mirror = budget.group_mirrors(flat)["iref_copy"]
     loose = {ABOVE_A: 5e-2}
