@@ -23,7 +23,7 @@ First review
      - The 3-sigma row is 200 times the ratio error, so the ratio sigma must be 0.13 %, and the worst point is 0.25 uA (gm/ID about 6 to 13). A 2/10 um nMOS gives 1.5 % there. The plan's "tens of um2" units would give a 3-sigma gain error of several percent.
      - high
      - Matching section rewritten. The threshold term falls only with L and grows as 1/sqrt(I). About 2,000 to 4,000 um2 per matched device, stacked long devices, 12,000 to 25,000 um2 of gate, 15 to 70 pF on op-amp outputs. Feasibility of all rows together is shown by analysis in the first sizing.
-     - designs/adc_stage/sizing-notes.md, section "Matching at 0.25 uA", the Pelgrom arithmetic from gm/ID at 0.25 uA. The 40-run comparison with ngspice comes with the gm/ID tables and equations (plan:tool:equations) and the Monte Carlo row (adc_stage:spec:mc_gain_error), both pending.
+     - designs/adc_stage/feasibility.md, section Matching, from runs/adc_stage_budget.md (the budget of every residue point with gm/ID from the tables, 10.92 % sigma at 0.25 uA against 11.17 % measured) and runs/adc_stage_equations.md (the Pelgrom estimate against a 40-run Monte Carlo of a 1:2 mirror at 0.25 uA, ratio 1.01). tests/test_equations.py test_pelgrom_estimate_against_40_samples, tests/test_budget.py. The Monte Carlo row adc_stage:spec:mc_gain_error stays pending.
    * - DR2
      - A passive pMOS diode turnaround can neither match nor settle
      - The diode's drain sits near VDD - VGS while the input device sits at VX, giving about 1.25 % gain error at 1/16 of full scale. On a step from 4 uA to 0 nothing drives its gate, the current decays as 1/t, and IOUT is still 25 nA after 4 us.
@@ -230,3 +230,49 @@ Findings of the stage as built
      - medium
      - benches/startup.sp holds G3 at 0 V and G2 at VDD by .ic without uic at full VDD with IREF present and releases them. The stage leaves that state at every corner, and a copy without MNSU stays dead. From other dead states a copy without MNSU still starts, through A3's input device conducting backwards into G3 once VX rests a threshold above it (runs/adc_stage_startup.md).
      - The binding rows startup and startup_error, tests/test_benches.py with tests/faults/startup_device_removed.patch, and the listed expected failure test_startup_without_the_startup_device_stays_dead_from_other_states.
+
+Review of the coupled trade
+---------------------------
+
+The architecture's design review added DR21 to DR25 after the stage's repairs landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 13 30 7 25 25
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - DR21
+     - Long stacked devices are slow whatever drives their gates
+     - An ideal gate step on a 1 x 200 um nMOS with its drain at VX reaches 0.39 % of a step from 62.5 to 540 nA 1.17 us later at tt, and a 4 x 100 um pMOS 1.69 us. At a fixed current the settling time grows as 1/sigma^2.
+     - high
+     - The feasibility analysis steps the gate of every candidate unit at ss_hot and tt, fits the channel delay k L^2/(mu Vov) with k = 1.12, and shows the product of time and sigma_VT^2 fixed at a given unit current and overdrive (designs/adc_stage/feasibility.md, sections Channel delay and Which rows can be met together).
+     - runs/adc_stage_gatestep.md from `python3 -m bomcellsizer gatestep`, tests/test_gatestep.py (the estimate against the gate step of the 1 x 200 um nMOS at tt, the settling measurement on synthetic waveforms), and runs/adc_stage_trade.md from `python3 -m bomcellsizer trade` with tests/test_trade.py (the closed-form bound against the measured products).
+   * - DR22
+     - The matching budget gave each group the whole 0.8 %
+     - With the keep-alive of IREF/16 the doubling path weighs 400 and the keep-alive chain 200 at 0.25 uA. Each group at its own 0.13 % gives 1.39 % at 3 sigma, and the op-amp offsets that hold the drains are a fifth group.
+     - high
+     - bomcellsizer/budget.py sums the five groups at every residue point, each weighted by its current over IIN, against 0.267 % sigma at 0.25 uA and just above the threshold, and holds the comparator's offset against 15.6 nA. It gives 10.92 % and 3.27 % for the hand sizing and asks 155,251 um2 of gate for the limit.
+     - runs/adc_stage_budget.md from `python3 -m bomcellsizer budget` (with the cross-checks against the Matching table's Monte Carlo runs and the stage's measured spread), tests/test_budget.py. Each group's estimate against a 40-run Monte Carlo of the group comes with the optimiser (plan:tool:optimiser).
+   * - DR23
+     - Unmet small-input settling could leave the printed list
+     - The step from 4 uA to 15.625 nA is guarded only by the stretch row recover, and supply_high is a stretch row.
+     - high
+     - None yet. The locked list now names adc_stage:spec:recover, and recover and supply_high become binding rows with the slewing op-amp outputs.
+     - The stretch rows recover and supply_high of signoff/adc_stage.toml, printed at every signoff run.
+   * - DR24
+     - The DC supply row does not bound what the stage draws while converting
+     - At one full-scale step every 4 us the gate charge of 15 to 70 pF adds 2.5 to 11.7 uA to the DC figure, and a class-AB output adds quiescent current.
+     - high
+     - The feasibility analysis budgets the average supply while converting as the DC current plus C dV f of G1 and G2: 10.49 uA for the hand sizing and 52.9 uA for the seed that meets the matching budget (designs/adc_stage/feasibility.md, section Supply). The converting bench and its binding row come with the slewing op-amp outputs.
+     - runs/adc_stage_budget.md, section Supply, and tests/test_budget.py (the converting figure against a hand case of DC plus C dV f). The bench supply_converting is not written yet (adc_stage:spec:supply_converting on the locked list).
+   * - DR25
+     - The optimiser would run before the settle bench exists
+     - The Pelgrom score grows the arrays while the optimiser's only speed constraint is the decide bench's half-scale steps.
+     - high
+     - None yet. The settle bench comes before the optimiser, and the optimiser reads its constraints from the configuration.
+     - The settle bench is not written yet (adc_stage:spec:settling).

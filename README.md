@@ -27,16 +27,24 @@ The two set-up commands are `make size`, which comes with the optimiser, and `ma
 | command | does |
 |---|---|
 | `make size` | sizes adc_stage once the optimiser is written, and until then says so and fails |
-| `make test` | installs requirements.txt, builds the netlist and runs the tests |
+| `make test` | installs requirements.txt, builds the netlist, the gm/ID tables and the layout, and runs the tests |
+| `make tables` | sweeps sg13_hv_nmos and sg13_hv_pmos at the five MOS corners and at -40, 27 and 125 C into build/gmid/, with a plot of gm/ID at the five corners (`python3 -m bomcellsizer tables`, one run a core or `JOBS=N`) |
 | `make layout` | draws build/gds/adc_stage.gds with KLayout and the kit's PCells |
 | `make lef` | draws the layout and writes build/lef/adc_stage.lef with Magic |
 | `make bench` | runs the residue, decide, power-up, start-up and small-step benches at the five corners on the schematic, one run a core or `JOBS=N` at a time, and writes runs/adc_stage_bench.md |
 | `signoff sim signoff/adc_stage.toml loop --schematic` | runs the loop bench, a command bench that the project's runner does not run, at the five corners on the schematic (leave out --schematic for the extracted layout) |
+| `python3 -m bomcellsizer equations --record runs/adc_stage_equations.md` | runs the ngspice case of each hand equation and compares the two |
+| `python3 -m bomcellsizer gatestep --corner ss_hot --corner tt --record runs/adc_stage_gatestep.md` | steps the gate of each candidate matched unit, fits the channel delay and gives the slew and loop bandwidth that the decision and settling rows ask of A1 and A2 |
+| `python3 -m bomcellsizer budget` | writes runs/adc_stage_budget.md, the mismatch budget of each residue point over the five matched groups, the area it asks and the supply while converting |
+| `python3 -m bomcellsizer seed --out build/seed/adc_stage.toml --record runs/adc_stage_seed.md` | derives a first sizing from the equations and the tables alone and compares it with the hand sizing |
+| `python3 -m bomcellsizer trade --record runs/adc_stage_trade.md` | sizes the matched groups at each unit length from 10 to 1000 um and marks which rows hold, with the bound that the speed rows put on the matching |
 | `python3 -m bomcellsizer railshift --record runs/adc_stage_gain_hand.md` | compares a hand figure of the gain-error shift that the extracted supply wiring causes at IIN = 0.25 uA with the residue bench, after `signoff extract signoff/adc_stage.toml` |
 | `python3 -m bomcellsizer montecarlo build/signoff/adc_stage/spec/residue --figure gain_error_signed_pct --count bit_errors` | gives the mean, sigma and 3 sigma bounds of a figure at each corner over the mismatch samples of a signoff run that converged, and names the samples that failed |
 
-.ci/run builds the netlist, the layout and the LEF, runs `make test`, runs `signoff run signoff/adc_stage.toml` and prints signoff/pending.
+The gm/ID tables are pygmid tables (pygmid 1.2.12), so `pygmid.Lookup("build/gmid/nmos_tt_27.pkl").look_up("GM_ID", ...)` reads them as the starter kit's lookups do. Lengths above 10 um are series stacks of 10 um devices, and the width is 1 um. `bomcellsizer.gmid.operating_point` and `bomcellsizer.gmid.lookup` interpolate between table lengths in log L.
+
+.ci/run builds the netlist, the tables, the layout and the LEF, runs `make test`, runs `signoff run signoff/adc_stage.toml` and prints signoff/pending.
 
 ## Status
 
-The first sizing in designs/adc_stage/sizing.toml is a hand sizing, explained in designs/adc_stage/sizing-notes.md. runs/adc_stage_bench.md holds its figures on the schematic and runs/adc_stage_bench_extracted.md those after extraction. runs/adc_stage_gain_hand.md compares the gain-error shift after extraction with a hand figure from the supply rails' resistance. runs/adc_stage_rails.md records the supply rails' resistance, that shift and the convergence of the mismatch samples before and after the rails were redrawn. runs/adc_stage_keepalive.md records the keep-alive current that holds the mirror loops at small inputs, and runs/adc_stage_loop.md the loop gain and phase margin of the three op-amp loops. runs/adc_stage_startup.md records the release from the dead state at full VDD, with and without the start-up device MNSU. signoff/pending lists what is not met or not built, each with its reason. The locked pending list admits no row of the project's own, so the project rows supply_high and recover are stretch rows until they pass, and signoff prints their figures at every run.
+The first sizing in designs/adc_stage/sizing.toml is a hand sizing, explained in designs/adc_stage/sizing-notes.md. runs/adc_stage_bench.md holds its figures on the schematic and runs/adc_stage_bench_extracted.md those after extraction. runs/adc_stage_gain_hand.md compares the gain-error shift after extraction with a hand figure from the supply rails' resistance. runs/adc_stage_rails.md records the supply rails' resistance, that shift and the convergence of the mismatch samples before and after the rails were redrawn. runs/adc_stage_keepalive.md records the keep-alive current that holds the mirror loops at small inputs, and runs/adc_stage_loop.md the loop gain and phase margin of the three op-amp loops. runs/adc_stage_startup.md records the release from the dead state at full VDD, with and without the start-up device MNSU. designs/adc_stage/feasibility.md answers whether the matching row can be met together with the decision, settling, supply and area rows, from the gm/ID tables, the hand equations, the gate-step study and the error budget, whose records are runs/adc_stage_equations.md, runs/adc_stage_gatestep.md, runs/adc_stage_budget.md, runs/adc_stage_seed.md and runs/adc_stage_trade.md. signoff/pending lists what is not met or not built, each with its reason. The project rows supply_high and recover are still stretch rows, and signoff prints their figures at every run.

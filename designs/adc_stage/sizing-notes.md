@@ -90,20 +90,11 @@ Clamps were tried on hand-edited netlist copies with 0.27 pF of wiring on G2: a 
 
 ## Matching at 0.25 uA
 
-The units are 1 x 10 um for both types. The output copy MPOU has its own unit entry, [unit.pmos_output], of the same size as the turnaround's. At IIN = 0.25 uA the input units carry 31 nA each and the turnaround units 62 nA. A one-off operating point at tt gave gm/ID = 15.3 /V for the input units (weak inversion) and 8.5 /V for the turnaround units. With the kit's mismatch coefficients (7 and 4.5 mV um, 0.5 and 0.4 % um):
-
-| quantity | nMOS unit | pMOS unit |
-|---|---|---|
-| threshold sigma | 2.21 mV | 1.42 mV |
-| current sigma, threshold term | 3.38 % | 1.21 % |
-| current sigma, factor term | 0.16 % | 0.13 % |
-| ratio sigma | 2.07 % (4 over 8 units) | 0.96 % (8 over 2 units) |
-
-The doubling path's ratio sigma is 2.28 %. The figure is 200 times the ratio error in per cent, so the first sizing gives a gain-error sigma near 4.6 % and a 3-sigma spread near 14 %, against the 0.8 % of mc_gain_error. Meeting it needs a ratio sigma of 0.13 %, 17 times less. Lowering gm/ID at the smallest current to about 6 /V (longer stacks) buys 2.5 times, and the rest needs about 50 times the gate area, some 11,000 um2 for the signal mirrors. The architecture's estimate of 12,000 to 25,000 um2 agrees.
+The units are 1 x 10 um for both types. The output copy MPOU has its own unit entry, [unit.pmos_output], of the same size as the turnaround's. feasibility.md gives the error budget of every residue point over the five matched groups, with gm/ID from the tables. It puts this sizing at 10.9 % sigma at 0.25 uA, of which the doubling path gives 9.4 % and the keep-alive chain 5.6 %, against the 0.27 % that mc_gain_error leaves, and it agrees with the 11.2 % that the stage shows on the schematic at tt.
 
 ## Where the rows conflict
 
-The first sizing keeps the gate lines small so that op-amp tails of 0.5 to 0.75 uA slew them within the 1 us decision row. With the matched area of the previous section the gate lines would carry some 50 times the gate capacitance, and the same tails would need tens of microseconds. The first sizing therefore gives up mc_gain_error and mc_decision_errors, which stay pending. Closing the gap needs op-amp outputs that slew faster than their tail current allows (class AB), paid for inside the 1 uA of supply margin, and is left to the optimiser's issue.
+The first sizing keeps the gate lines small so that op-amp tails of 0.5 to 0.75 uA slew them within the 1 us decision row, and it gives up mc_gain_error and mc_decision_errors, which stay pending. feasibility.md shows that slewing alone cannot close the gap. A matched unit's channel delay grows with the area that matching buys, and with the decision and settling rows met the doubling path cannot come below about 5.5 % at 3 sigma at 0.25 uA, whatever the area.
 
 On the schematic the sizing meets gain_error, decision_errors, supply and decision at all five corners (runs/adc_stage_bench.md, from `make bench` at 55721c1). The worst figures are 0.160 % gain error at ss_hot, 13.24 uA at sf and 0.71 us at ss_hot.
 
