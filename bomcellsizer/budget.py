@@ -5,7 +5,6 @@ from __future__ import annotations
 import itertools
 import math
 import re
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -67,11 +66,9 @@ def read_limits(root: Path = evaluate.ROOT) -> Limits:
     """The mc_gain_error, supply and area rows of the stage's locked limits."""
     path = root / "signoff" / f"{BLOCK}.limits.toml"
     try:
-        specs = {spec["name"]: spec for spec in tomllib.loads(path.read_text()).get("spec", [])}
-    except OSError as error:
-        raise BudgetError(f"{path}: cannot read ({error.strerror})") from None
-    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
-        raise BudgetError(f"{path}: not a limits file ({error})") from None
+        specs = evaluate.spec_rows(BLOCK, root)
+    except evaluate.ConfigError as error:
+        raise BudgetError(str(error)) from None
 
     def bound(name: str, key: str) -> float:
         value = specs.get(name, {}).get(key)

@@ -71,6 +71,17 @@ def _load_toml(path: Path) -> dict:
         raise ConfigError(f"{path}: not valid TOML ({error})") from error
 
 
+def spec_rows(block: str, root: Path = ROOT) -> dict[str, dict]:
+    """The rows of signoff/BLOCK.limits.toml by name."""
+    path = root / "signoff" / f"{block}.limits.toml"
+    try:
+        return {spec["name"]: spec for spec in tomllib.loads(path.read_text()).get("spec", [])}
+    except OSError as error:
+        raise ConfigError(f"{path}: cannot read ({error.strerror})") from None
+    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise ConfigError(f"{path}: not a limits file ({error})") from None
+
+
 def load_config(block: str, root: Path = ROOT) -> Config:
     """The kit, corners and benches of signoff/BLOCK.toml and the limits it includes."""
     path = root / "signoff" / f"{block}.toml"

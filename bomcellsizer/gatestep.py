@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import functools
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -615,11 +614,9 @@ def read_rows(root: Path = evaluate.ROOT) -> tuple[Row, Row]:
     """The decision and settling rows with their limits from the stage's locked limits."""
     path = root / "signoff" / f"{BLOCK}.limits.toml"
     try:
-        specs = {spec["name"]: spec for spec in tomllib.loads(path.read_text()).get("spec", [])}
-    except OSError as error:
-        raise GateStepError(f"{path}: cannot read ({error.strerror})") from None
-    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
-        raise GateStepError(f"{path}: not a limits file ({error})") from None
+        specs = evaluate.spec_rows(BLOCK, root)
+    except evaluate.ConfigError as error:
+        raise GateStepError(str(error)) from None
     limits = {}
     for name in ("decision", "settling"):
         spec = specs.get(name, {})

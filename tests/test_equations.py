@@ -34,7 +34,7 @@ def test_no_ratio_of_zero_opposite_or_unfinished_figures(equation, simulated):
         equations.ratio(equation, simulated)
 
 
-# The equations by hand
+# Each equation on values worked out beside it
 
 def test_simple_mirror_pole():
     assert equations.simple_mirror_pole(10e-6, 100e-15) == pytest.approx(1e8)
