@@ -12,6 +12,14 @@ from bomcellsizer import (design, equation_cases, equations, evaluate, figures, 
 from bomcellsizer import budget, seed, trade
 
 
+def show(text: str, record: str | Path | None) -> None:
+    """Prints a record and, when asked, writes it to its file."""
+    print(text, end="")
+    if record:
+        Path(record).parent.mkdir(parents=True, exist_ok=True)
+        Path(record).write_text(text)
+
+
 def netlist_command(args: argparse.Namespace) -> int:
     sizing = args.sizing or f"designs/{args.block}/sizing.toml"
     out = args.out or f"build/netlist/{args.block}.spice"
@@ -68,10 +76,7 @@ def bench_command(args: argparse.Namespace) -> int:
     except (evaluate.ConfigError, spice.SpiceError) as error:
         print(f"bomcellsizer: {error}", file=sys.stderr)
         return 1
-    print(text, end="")
-    if args.record:
-        Path(args.record).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.record).write_text(text)
+    show(text, args.record)
     failed = sum(isinstance(outcome, spice.SpiceError) for _, _, outcome in outcomes)
     if failed:
         print(f"bomcellsizer: {failed} of {len(outcomes)} runs failed", file=sys.stderr)
@@ -88,10 +93,7 @@ def railshift_command(args: argparse.Namespace) -> int:
             figures.FigureError) as error:
         print(f"bomcellsizer: {error}", file=sys.stderr)
         return 1
-    print(text, end="")
-    if args.record:
-        Path(args.record).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.record).write_text(text)
+    show(text, args.record)
     if not comparison.agrees:
         print(f"bomcellsizer: the hand figure is {comparison.ratio:.3g} times the simulated shift",
               file=sys.stderr)
@@ -107,10 +109,7 @@ def montecarlo_command(args: argparse.Namespace) -> int:
         print(f"bomcellsizer: {error}", file=sys.stderr)
         return 1
     text = montecarlo.record(corners, command, args.folder, args.figure, args.count)
-    print(text, end="")
-    if args.record:
-        Path(args.record).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.record).write_text(text)
+    show(text, args.record)
     return 0
 
 
@@ -123,10 +122,7 @@ def equations_command(args: argparse.Namespace) -> int:
             spice.SpiceError) as error:
         print(f"bomcellsizer: {error}", file=sys.stderr)
         return 1
-    print(text, end="")
-    if args.record:
-        Path(args.record).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.record).write_text(text)
+    show(text, args.record)
     unexpected = equation_cases.unexpected(cases)
     for comparison in unexpected:
         listed = "listed as a miss" if comparison.key in equation_cases.MISSES else "not listed"
@@ -144,10 +140,7 @@ def gatestep_command(args: argparse.Namespace) -> int:
     except (gatestep.GateStepError, equations.EquationError, evaluate.ConfigError) as error:
         print(f"bomcellsizer: {error}", file=sys.stderr)
         return 1
-    print(text, end="")
-    if args.record:
-        Path(args.record).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.record).write_text(text)
+    show(text, args.record)
     failures = study.failures()
     if failures:
         print(f"bomcellsizer: {len(failures)} gate steps failed", file=sys.stderr)
@@ -186,9 +179,7 @@ def budget_command(args: argparse.Namespace) -> int:
     except (budget.BudgetError, seed.SeedError, design.SizingError, evaluate.ConfigError) as error:
         print(f"bomcellsizer: {error}", file=sys.stderr)
         return 1
-    print(text, end="")
-    Path(args.record).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.record).write_text(text)
+    show(text, args.record)
     return 0
 
 
@@ -206,10 +197,7 @@ def seed_command(args: argparse.Namespace) -> int:
     except (budget.BudgetError, seed.SeedError, design.SizingError, evaluate.ConfigError) as error:
         print(f"bomcellsizer: {error}", file=sys.stderr)
         return 1
-    print(text, end="")
-    if args.record:
-        Path(args.record).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.record).write_text(text)
+    show(text, args.record)
     return 0
 
 
@@ -223,10 +211,7 @@ def trade_command(args: argparse.Namespace) -> int:
             evaluate.ConfigError) as error:
         print(f"bomcellsizer: {error}", file=sys.stderr)
         return 1
-    print(text, end="")
-    if args.record:
-        Path(args.record).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.record).write_text(text)
+    show(text, args.record)
     if found.failures:
         print(f"bomcellsizer: {len(found.failures)} operating-point runs failed", file=sys.stderr)
         return 1
