@@ -61,4 +61,4 @@ The speed rows bound the matching on their own, whatever the area. A saturated d
 
 mc_gain_error is out of reach in this topology at this full scale. With the decision and settling rows met, no sizing can bring the doubling path's 3-sigma gain error at 0.25 uA below about 5.5 %, or 3.9 % without the keep-alive in the matched path, against 0.8 %, and any area spent beyond that only slows the stage. The comparator's offset, and with it the stretch row mc_decision_errors, needs matched units of 150 um and longer, which fail the speed, area and converting-supply rows. The other binding rows can be met together with short matched units, as the hand sizing already meets supply, area and the loop rows, provided A1 and A2 slew faster than their tails allow within the 0.41 uA of supply that IREF = 4.4 uA leaves.
 
-The bound names what would move it: more current in the matched devices at the smallest input, a higher overdrive at that current, or fewer long devices in series on the signal path. Area does not, and the keep-alive raises it, because at 0.25 uA it doubles the current in the matched devices but doubles their weight too, which costs a factor of sqrt(2). A doubling done by pMOS devices alone would take the nMOS mirror out of the path, and the nMOS mirror that may run in triode with equal drains would raise its overdrive at full scale but not at 0.25 uA. Neither is modelled here. The optimiser scores this budget and the channel delay, and the three recorded attempts that the architecture asks before the row is written out of reach come with it.
+The bound names what would move it: more current in the matched devices at the smallest input, a higher overdrive at that current, or fewer long devices in series on the signal path. Area does not, and the keep-alive raises it, because at 0.25 uA it doubles the current in the matched devices but doubles their weight too, which costs a factor of sqrt(2). A doubling done by pMOS devices alone would take the nMOS mirror out of the path, and the nMOS mirror that may run in triode with equal drains would raise its overdrive at full scale but not at 0.25 uA. Neither is modelled here. The optimiser will score this budget and the channel delay, and the three recorded attempts that the architecture asks before the row is written out of reach come with it.
