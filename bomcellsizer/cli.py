@@ -9,7 +9,7 @@ from pathlib import Path
 
 from bomcellsizer import (design, equation_cases, equations, evaluate, figures, gatestep, gmid,
                           montecarlo, railshift, spice)
-from bomcellsizer import budget, seed, trade
+from bomcellsizer import budget, convert, seed, trade
 
 
 def show(text: str, record: str | Path | None) -> None:
@@ -218,6 +218,24 @@ def trade_command(args: argparse.Namespace) -> int:
     return 0
 
 
+def convert_command(args: argparse.Namespace) -> int:
+    command = args.command or shlex.join(["python3", "-m", "bomcellsizer", *args.argv])
+    netlist = args.netlist or evaluate.ROOT / "build/netlist" / f"{convert.BLOCK}.spice"
+    try:
+        comparison = convert.compare(netlist, args.corner, args.runs, args.jobs)
+        text = convert.record(comparison, command, netlist)
+    except (convert.ConvertError, budget.BudgetError, evaluate.ConfigError,
+            spice.SpiceError) as error:
+        print(f"bomcellsizer: {error}", file=sys.stderr)
+        return 1
+    show(text, args.record)
+    if not comparison.agrees:
+        print(f"bomcellsizer: the hand figure is {comparison.ratio:.3g} times the convert bench's",
+              file=sys.stderr)
+        return 1
+    return 0
+
+
 def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="bomcellsizer")
     commands = top.add_subparsers(dest="command_name", required=True)
@@ -325,6 +343,18 @@ def parser() -> argparse.ArgumentParser:
     traded.add_argument("--record", help="also write the tables to this Markdown file")
     traded.add_argument("--command", help="the command named in the record, default this one")
     traded.set_defaults(run=trade_command)
+
+    converting = commands.add_parser(
+        "convert", help="compare the convert bench's average supply with the mean of the two DC "
+                        "points plus C dV f of the gate lines and MIM capacitors, at one corner")
+    converting.add_argument("--netlist", type=Path, help="default build/netlist/adc_stage.spice")
+    converting.add_argument("--corner", default="tt")
+    converting.add_argument("--runs", type=Path, default=Path("build/runs_convert"),
+                            help="run folders, default build/runs_convert")
+    converting.add_argument("--jobs", type=int, default=2, help="parallel ngspice runs, default 2")
+    converting.add_argument("--record", default="runs/adc_stage_convert.md")
+    converting.add_argument("--command", help="the command named in the record, default this one")
+    converting.set_defaults(run=convert_command)
     return top
 
 

@@ -1,5 +1,6 @@
 """The bench decks, run through the project's runner on a behavioural stage and on the stage itself."""
 
+import re
 import shutil
 import subprocess
 import sys
@@ -109,6 +110,100 @@ def test_powerup_with_wrong_decision_fails(tmp_path):
     outcome = run(tmp_path, "powerup", offset="-3u")
     assert isinstance(outcome, spice.SpiceError)
     assert "error_pct" in str(outcome)
+
+
+# Lines of the behavioural stage that the powerup_small cases replace, and the deck's inputs
+DECIDE_LINE = "Bdecide DSET VSS v = v(VDD) * u(2 * i(Viin) - i(Viref) - offset)"
+OUTPUT_LINE = "Bout VDD IOUT i = gain * i(Viin) - i(Viref) * u(v(D) - v(VDD) / 2)"
+SMALL_INPUTS = {"0": 0.0, "31n": 31.25e-9, "125n": 125e-9}
+
+
+def project_limit(row: str) -> float:
+    config = tomllib.loads((ROOT / "signoff/adc_stage.toml").read_text())
+    return next(spec["max"] for spec in config["spec"] if spec["name"] == row)
+
+
+def through_small_inputs(values) -> str:
+    """pwl points of IIN that give each small input its value."""
+    return ", ".join(f"{iin:g}, {value:g}" for iin, value in zip(SMALL_INPUTS.values(), values))
+
+
+def powerup_small(tmp_path, errors_na=(0, 0, 0), high=(0, 0, 0), deck_change=None):
+    """The powerup_small outcome at tt and its log, on a behavioural stage whose IOUT is 2 IIN plus
+    errors_na and whose D ends high where high is 1, at each small input in turn."""
+    text = stage(tmp_path).read_text()
+    errors = [error * 1e-9 for error in errors_na]
+    for old, new in ((DECIDE_LINE, f"Bdecide DSET VSS v = v(VDD) * pwl(i(Viin), {through_small_inputs(high)})"),
+                     (OUTPUT_LINE, f"Bout VDD IOUT i = 2 * i(Viin) + pwl(i(Viin), {through_small_inputs(errors)})")):
+        assert old in text
+        text = text.replace(old, new)
+    netlist = tmp_path / "stage.spice"
+    netlist.write_text(text)
+
+    deck = (ROOT / "benches/powerup_small.sp").read_text()
+    if deck_change:
+        old, new = deck_change
+        assert old in deck
+        deck = deck.replace(old, new)
+    deck_path = tmp_path / "powerup_small.sp"
+    deck_path.write_text(deck)
+
+    config = evaluate.load_config("adc_stage")
+    bench = evaluate.Bench("powerup_small", deck_path, None, config.bench("powerup_small").figures)
+    job = evaluate.job("adc_stage", bench, config.corner("tt"), netlist, config, runs=tmp_path / "runs")
+    try:
+        outcome = spice.run(job)
+    except spice.SpiceError as error:
+        outcome = error
+    return outcome, (job.folder / spice.LOG).read_text()
+
+
+def test_powerup_small_of_a_clean_stage(tmp_path):
+    result = figures(tmp_path, "powerup_small")
+    assert result["error_na"] < 0.01
+
+
+def test_powerup_small_just_past_limit(tmp_path):
+    # 6.41 % short of the doubling is 8.01 nA at 0.125 uA.
+    result = figures(tmp_path, "powerup_small", gain=2 * (1 - 0.0641 / 2))
+    assert 8.0 < result["error_na"] < 8.03
+
+
+@pytest.mark.parametrize("error, passes", [(7.98, True), (8.01, False)])
+def test_powerup_small_limit_at_the_smallest_input(tmp_path, error, passes):
+    # The clamp's 3.3 pA of leakage into IIN is doubled into IOUT, so the figure reads 6.6 pA high.
+    outcome, _ = powerup_small(tmp_path, (0, error, 0))
+    assert not isinstance(outcome, spice.SpiceError), outcome
+    assert outcome.figures["error_na"] == pytest.approx(error + 0.0066, abs=0.001)
+    assert (outcome.figures["error_na"] <= project_limit("powerup_small")) == passes
+
+
+@pytest.mark.parametrize("errors_na", [(-6, 2, 4), (2, 6, -4), (2, -4, 6)])
+def test_powerup_small_takes_the_worst_input(tmp_path, errors_na):
+    outcome, _ = powerup_small(tmp_path, errors_na)
+    assert not isinstance(outcome, spice.SpiceError), outcome
+    assert outcome.figures["error_na"] == pytest.approx(6, abs=0.01)
+    for name, error in zip(SMALL_INPUTS, errors_na):
+        assert outcome.figures[f"error_{name}_na"] == pytest.approx(abs(error), abs=0.01)
+
+
+@pytest.mark.parametrize("high, named", [((1, 0, 0), "IIN = 0"), ((0, 1, 0), "IIN = 31.25 nA"),
+                                         ((0, 0, 1), "IIN = 0.125 uA")])
+def test_powerup_small_with_d_high_at_one_input_fails(tmp_path, high, named):
+    # IOUT is right at every input, so only the check of D keeps the figure out.
+    outcome, log = powerup_small(tmp_path, high=high)
+    assert isinstance(outcome, spice.SpiceError)
+    assert "no figure error_na" in str(outcome)
+    assert f"powerup_small: D ends high for {named}\n" in log
+
+
+@pytest.mark.parametrize("measure", ["find i(Vin_0) at=59u", "find i(Vout_31n) at=59u",
+                                     "find v(d_125n) at=59u", "find v(vdd) at=59u"])
+def test_powerup_small_with_a_failed_measure_prints_no_figure(tmp_path, measure):
+    # A measure past the end of the transient fails. The deck itself must print no worst of the rest.
+    outcome, log = powerup_small(tmp_path, deck_change=(measure, measure.replace("59u", "61u")))
+    assert isinstance(outcome, spice.SpiceError)
+    assert not re.search(r"^\s*error_na\s*=", log, re.MULTILINE)
 
 
 def test_smallstep_of_a_clean_stage(tmp_path):
@@ -240,3 +335,30 @@ def test_startup_leaves_other_dead_states(tmp_path, held):
 def test_startup_without_the_startup_device_stays_dead_from_other_states(tmp_path, held):
     result = startup(tmp_path, "startup_device_removed.patch", held)
     assert isinstance(result, str), result
+
+
+def test_convert_of_a_clean_stage(tmp_path):
+    result = figures(tmp_path, "convert")
+    # 5 uA quiescent, half of IIN and the residue, each averaged over 0 and 4 uA
+    assert result["supply_avg_ua"] == pytest.approx(5 + (2 + 4) / 2, rel=1e-3)
+
+
+def test_convert_just_past_limit(tmp_path):
+    result = figures(tmp_path, "convert", quiescent="12.01u")
+    assert 15.0 < result["supply_avg_ua"] < 15.02
+
+
+def test_convert_with_a_vdd_pin_that_delivers_current_fails(tmp_path):
+    outcome = run(tmp_path, "convert", quiescent="-10u")
+    assert isinstance(outcome, spice.SpiceError)
+    assert "supply_avg_ua" in str(outcome)
+    log = (tmp_path / "runs/adc_stage/convert/tt" / spice.LOG).read_text()
+    assert "convert: the VDD pin of the stage delivers -7.0" in log
+
+
+def test_convert_with_d_that_does_not_follow_fails(tmp_path):
+    # 2 IIN - IREF never passes the threshold's 5 uA, so D stays low at 4 uA.
+    outcome = run(tmp_path, "convert", offset="5u")
+    assert isinstance(outcome, spice.SpiceError)
+    log = (tmp_path / "runs/adc_stage/convert/tt" / spice.LOG).read_text()
+    assert "convert: D is 0 V at IIN = 4 uA" in log
