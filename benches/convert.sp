@@ -38,7 +38,9 @@ optran 1 1 1 0 1u 0
 save i(Vdut) v(d) v(vdd)
 
 * two periods to settle, eight measured
-tran 10n 80u 0 20n
+* A 20 ns maximum step lost the time step at the rise of 16 us at tt and fs on the schematic of 295e397
+* with the wider second-inverter source.
+tran 10n 80u 0 10n
 meas tran supply_avg avg i(Vdut) from=16u to=80u
 meas tran d_high find v(d) at=75.9u
 meas tran d_low find v(d) at=79.9u

@@ -301,7 +301,8 @@ def stage_circuit(sizing: dict) -> Circuit:
               "comparator")
     build.add("MPCF", "pmos", "VSS", "X1", "CMP", _size(sizing, "comparator.follower_p", "pmos"),
               "comparator")
-    build.add("MPC2S", "pmos", "C2S", "PB", "VDD", starve, "comparator")
+    build.add("MPC2S", "pmos", "C2S", "PB", "VDD", _size(sizing, "comparator.second_source", "pmos"),
+              "comparator")
     build.add("MPC2", "pmos", "X2", "X1", "C2S", _size(sizing, "comparator.output_p", "pmos"),
               "comparator")
     build.add("MNC2", "nmos", "X2", "X1", "VSS", _size(sizing, "comparator.output_n", "nmos"),

@@ -20,6 +20,7 @@ BIAS_SHARES = {"A1 tail": Fraction(1, 8), "A2 tail": Fraction(1, 16), "A3 tail":
                "MPPB": 2 * KEEPALIVE, "MPXS": 2 * KEEPALIVE, "MPGS": Fraction(1, 16),
                "MPC1S": Fraction(1, 16)}
 STARVE_SHARE = Fraction(1, 16)
+SECOND_INVERTER_SHARE = Fraction(3, 16)
 # MPZS carries this share of MPTA's current into the nulling-resistor diode.
 NULLING_SHARE = Fraction(1, 8)
 # The design review of the coupled trade found the stage's VX of 0.95 V at tt right.
@@ -246,7 +247,8 @@ def provisional(top: Topology) -> dict:
         "dump": {"follower": dict(small), "bias": dict(small)},
         "comparator": {"inverter_p": dict(small), "inverter_n": dict(unit),
                        "follower_n": dict(small), "follower_p": dict(small),
-                       "output_p": dict(small), "output_n": dict(small)},
+                       "output_p": dict(small), "output_n": dict(small),
+                       "second_source": dict(unit)},
     }
 
 
@@ -324,6 +326,7 @@ class Deriver:
                   "opamp_A3.tail": ("G3", BIAS_SHARES["A3 tail"] * stage.iref),
                   "opamp_A1.tail": ("PB", BIAS_SHARES["A1 tail"] * stage.iref),
                   "bias.starve": ("PB", STARVE_SHARE * stage.iref),
+                  "comparator.second_source": ("PB", SECOND_INVERTER_SHARE * stage.iref),
                   "nulling_bias.copy": ("G2", NULLING_SHARE * stage.point_current("MPTA", 0.0))}
         for key, (line, current) in wanted.items():
             kind, vgs = lines[line]

@@ -262,14 +262,14 @@ The architecture's design review added DR21 to DR25 after the stage's repairs la
      - Unmet small-input settling could leave the printed list
      - The step from 4 uA to 15.625 nA is guarded only by the stretch row recover, and supply_high is a stretch row.
      - high
-     - None yet. The locked list now names adc_stage:spec:recover, and recover and supply_high become binding rows with the slewing op-amp outputs.
-     - The stretch rows recover and supply_high of signoff/adc_stage.toml, printed at every signoff run.
+     - recover and supply_high are binding rows of signoff/adc_stage.toml. recover stands on signoff/pending with its figure, because the step to 15.625 nA is still 143 to 482 nA off 10 us later on the schematic. The slewing op-amp outputs tried for it are in designs/adc_stage/sizing-notes.md, section Slewing op-amp outputs.
+     - The binding rows recover and supply_high in every signoff run, the pending row adc_stage:spec:recover, and runs/adc_stage_slewing.md.
    * - DR24
      - The DC supply row does not bound what the stage draws while converting
      - At one full-scale step every 4 us the gate charge of 15 to 70 pF adds 2.5 to 11.7 uA to the DC figure, and a class-AB output adds quiescent current.
      - high
-     - The feasibility analysis budgets the average supply while converting as the DC current plus C dV f of G1 and G2: 10.49 uA for the hand sizing and 52.9 uA for the seed that meets the matching budget (designs/adc_stage/feasibility.md, section Supply). The converting bench and its binding row come with the slewing op-amp outputs.
-     - runs/adc_stage_budget.md, section Supply, and tests/test_budget.py (the converting figure against a hand case of DC plus C dV f). The bench supply_converting is not written yet (adc_stage:spec:supply_converting on the locked list).
+     - benches/convert.sp alternates IIN between 0 and 4 uA every 4 us and gives the average VDD current over eight periods after two, for the binding row supply_converting. The feasibility analysis budgets the same average as the DC current plus C dV f of G1 and G2 (designs/adc_stage/feasibility.md, section Supply).
+     - The binding row supply_converting in every signoff run, and runs/adc_stage_convert.md, which compares the bench at tt with the mean DC supply at IIN = 0 and 4 uA plus C dV f of the gate lines and the MIM capacitors (`python3 -m bomcellsizer convert`, tests/test_convert.py).
    * - DR25
      - The optimiser would run before the settle bench exists
      - The Pelgrom score grows the arrays while the optimiser's only speed constraint is the decide bench's half-scale steps.

@@ -196,7 +196,8 @@ def test_dc_supply_at_full_scale_by_hand(flat):
 def test_dc_supply_with_d_low_adds_the_dump_and_the_second_inverter(flat):
     branches = flat.supply_branches(1e-6)
     assert branches["dump follower MNDF"] == pytest.approx(4e-6, rel=1e-6)
-    assert branches["comparator second inverter MPC2S"] == pytest.approx(0.25e-6, rel=1e-6)
+    # MPC2S is three starve sources wide
+    assert branches["comparator second inverter MPC2S"] == pytest.approx(0.75e-6, rel=1e-6)
     assert "dump follower MNDF" not in flat.supply_branches(3e-6)
 
 

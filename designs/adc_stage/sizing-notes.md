@@ -15,7 +15,7 @@ The cost is supply. The signal terms are 4a + 8 + 8c uA at full scale, 10 uA at 
 
 The input and turnaround mirrors are active (A1 and A2), and A3 holds the IREF input at VX. Each op-amp with its mirror device is a two-stage amplifier in unity feedback, so each loop has a Miller capacitor from the mirror gate to its drain, with a triode nMOS in series as the nulling resistor. Without them both loops oscillated, because the gate line and the drain node are two integrators. The A2 resistor has to exceed 1/gm of the turnaround device at its smallest current, or the right-half-plane zero falls below the loop's crossover and A2 rings at ff_cold.
 
-The comparator compares a pMOS copy of 2c IIN from the turnaround line with an nMOS copy of c IREF from the reference line. Both copies have matched partners whose drains sit at VX, so the threshold has no systematic drain-voltage error. The keep-alive part of the reference side, MNKC, is eight stacked units of 0.97 um, because eight stacked 1 um units carried 3.1 % more than an eighth of a unit and put the threshold 5.3 to 10.8 nA above IREF/2 (runs/adc_stage_decision.md). The second inverter is starved, because X1 rests between the rails while D is low, and two unstarved inverters after it drive DB and D.
+The comparator compares a pMOS copy of 2c IIN from the turnaround line with an nMOS copy of c IREF from the reference line. Both copies have matched partners whose drains sit at VX, so the threshold has no systematic drain-voltage error. The keep-alive part of the reference side, MNKC, is eight stacked units of 0.97 um, because eight stacked 1 um units carried 3.1 % more than an eighth of a unit and put the threshold 5.3 to 10.8 nA above IREF/2 (runs/adc_stage_decision.md). The second inverter is starved, because X1 rests between the rails while D is low. Its source MPC2S is three starve sources wide, so that it lifts X2 through the wiring of the extracted stage quickly, and two unstarved inverters after it drive DB and D.
 
 The dump node is held at VX by an nMOS follower whose bias diode is stacked on VX. A first version dumped into a pMOS diode at 2.2 V. The subtraction drain then swung by 1.3 V at every decision and kicked the reference gate line through the Cgd of eight units, which moved the comparator's reference copy by tens of nA against a 2 nA signal, and D chattered for several microseconds.
 
@@ -57,7 +57,7 @@ Branch currents at IIN = IREF from an operating point of the schematic of 67edd7
 | nulling-resistor bias MPZS | 0.13 | 0.14 |
 | sum | 13.23 | 14.56 |
 
-With D low the dump follower MNDF carries the 4 uA of the subtraction copy from VDD instead of the output, and the second inverter draws its 0.26 uA, so at IIN = 2 uA the stage draws 12.44 uA after extraction at tt. The margin to the 15 uA rows is 1.8 uA at 4 uA and 0.44 uA at 4.4 uA.
+With D low the dump follower MNDF carries the 4 uA of the subtraction copy from VDD instead of the output, and the second inverter draws its 0.75 uA. The output leg then carries at most 2 (IREF/2 + Ika), so the worst point stays at IIN = IREF with D high. The margin to the 15 uA rows is 1.8 uA at 4 uA and 0.44 uA at 4.4 uA.
 
 ## Compensation
 
@@ -86,7 +86,28 @@ Sizes tried on the schematic at tt, ss_hot and ff_cold with `bomcellsizer bench 
 | A2 capacitor 8 or 12 um, 16 to 24 resistor devices, A2 tail halved | 8.1 us to not back at 10 us |
 | A1 capacitor 10, 14 or 20 um with 1, 2 or 4 resistor devices | not back at 10 us |
 
-Clamps were tried on hand-edited netlist copies with 0.27 pF of wiring on G2: a floor on G1, a ceiling on G2, and pMOS clamps gated by IIN from the turnaround node and A2's inner node to VSS. The best set, with A2's capacitor at 6 um, recovered in 4.41, 4.87 and 4.73 us at tt, ss_hot and ff_cold and kept the other small steps, the gain error and the supply, but it adds about 50 devices and two clamps with their own n-wells. Gating the clamps by G1 met 4 us at tt and ff_cold, but the clamps leaked about 10 nA at 125 C. These copies were not extracted and are not in the repository. The architecture's remedy, op-amp outputs that slew (class AB), and a shorter input-node recovery are what this step needs, so the stretch row recover stays unmet.
+Clamps were tried on hand-edited netlist copies with 0.27 pF of wiring on G2: a floor on G1, a ceiling on G2, and pMOS clamps gated by IIN from the turnaround node and A2's inner node to VSS. The best set, with A2's capacitor at 6 um, recovered in 4.41, 4.87 and 4.73 us at tt, ss_hot and ff_cold and kept the other small steps, the gain error and the supply, but it adds about 50 devices and two clamps with their own n-wells. Gating the clamps by G1 met 4 us at tt and ff_cold, but the clamps leaked about 10 nA at 125 C. These copies were not extracted and are not in the repository. The next section tries the architecture's remedy, op-amp outputs that slew, and the binding row recover stays on signoff/pending.
+
+## Slewing op-amp outputs
+
+Issue 17 asked for A1 and A2 outputs that slew faster than their tails allow. The attempts are recorded in runs/adc_stage_slewing.md, with their code on the branch classab. None went into the stage, for the reasons below.
+
+| attempt | peak current into the gate line | quiescent current of A1 and A2 | what it did at tt on the schematic |
+|---|---|---|---|
+| the stage | 0.5 uA (A1) and 0.25 uA (A2), the tails | 0.73 uA, and 0.13 uA for the nulling-resistor bias | decides in 0.59 us, 402 nA off 10 us after the step to 15.625 nA |
+| class-AB OTAs, Miller compensation | unbounded, each side's current grows as exp(Vd/(n UT)) | about 0.19 uA each, two 31 nA follower legs, the pair and one output leg | y1: 84 nA off after the step, and D ends low after the up step of the decide bench |
+| the same with each side limited by a G3 copy | 0.25 uA or 0.5 uA a side | the same | z2 at 0.25 uA: 71 nA off, decides in 0.61 us. z1 at 0.5 uA: D ends low |
+| class-AB OTAs, capacitor to an output cascode | unbounded | about 0.22 uA each with two output units | least margins -17 deg (A1) and -10 deg (A2) |
+| capacitor to a follower of the drain node | the follower sources without bound and sinks its bias | plus the follower bias, 0.25 to 0.5 uA | b1: 141 nA off and decides in 2.5 us. e3, with A2's tail at 0.5 uA: back within 8 nA after 9.2 us and decides in 0.78 us, for 0.75 uA more |
+
+Four findings come out of them.
+
+- The charge of a Miller capacitor has to pass the mirror drain. Between two DC states the capacitor's voltage changes by the gate line's swing, so the step from 4 uA to 15.625 nA moves CA2 (1.2 pF) by the 0.66 V of G2. Those 0.78 pC leave through the turnaround node, which only MNTA's 66 nA can sink, so they take 12 us whatever the OTA drives.
+- A capacitor to the source of an output cascode holds the same voltage in every DC state, but the cascode carries tens of nA. Its gm over the capacitor then puts a zero near 0.3 MHz, below the loops' 0.9 to 4.7 MHz crossover, and both loops lose their margin.
+- A class-AB pair raises its gm with its current, since in weak inversion gm is the current over n UT at any current. It gives no more slew per transconductance than a tail, and the larger gm raises the crossover while A2's second pole gm(MPTA)/C(G2) stays where IIN = 0 puts it. With both op-amps class AB (r3) the loops fall into a limit cycle after the step to 15.625 nA.
+- The decision rests on the comparator as much as on G2. Once the loops settle, the decide bench leaves 1.95 nA at the comparator node, and a step of 2 nA into that node takes 2.8 us to reach D on the schematic and does not reach it within 3 us after extraction (runs/adc_stage_slewing.md, section Comparator). The stage decides within about 1 us only because G2 overshoots after each step, while T sits below VX until CA2's charge has passed, and that overshoot gives the comparator tens of nA. Every variant that settled G2 faster also removed the overshoot, and D ended low after the up step.
+
+The decision row therefore needs a comparator that resolves a few nA well within 1 us, or a comparator leg with more than 2c of the doubled current, and both cost supply that IREF = 4.4 uA does not leave (0.44 uA). Recover and powerup_small need the compensation charge to bypass T, which the drain follower does for 0.75 uA of supply. What went in is the cheap part of the decision path, the second inverter's source, which shortens the decision after extraction by about 0.2 us at no cost at the worst supply point. The loops are unchanged and keep their margins (runs/adc_stage_loop.md).
 
 ## Matching at 0.25 uA
 
