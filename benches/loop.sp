@@ -40,10 +40,11 @@ optran 1 1 1 0 1u 0
 set wr_singlescale
 set numdgt=12
 
-* IIN from zero to full scale, and 31.25 nA either side of the threshold
+* IIN from zero to full scale, and 31.25 nA either side of the threshold. Each point starts its operating
+* point from the one before, because a fresh solve missed it near the threshold for the A2 copy of
+* the extracted stage of bd0df50 at ff_cold.
 foreach point 0 62.5n 125n 250n 1u 1.96875u 2.03125u 3u 4u
-  alterparam iin = $point
-  reset
+  alter @iin[dc] = $point
   alter @vprobe[acmag] = 1
   alter @iprobe[acmag] = 0
   ac dec 20 1 1g
