@@ -166,8 +166,8 @@ The architecture's design review added DR16 to DR20 after the first stage landed
      - Both mirror loops go unstable at small input currents
      - At tt, IIN = 62.5 nA, a 5 nA step grows into a relaxation oscillation, and at 0.125 uA a step rings with a 1 us period and needs 7.4 us to reach 8 nA. At IIN = 0 the input node has no DC point, so the decide deck needs ngspice's transient fallback.
      - high
-     - A keep-alive of IREF/16 into IIN, removed at IOUT and at the comparator (6cea8c2, designs/adc_stage/sizing-notes.md). With the tracking nulling resistors of 2707d10, every 5 nA step recovers within 1.71 us and the step from 0 to 15.625 nA within 3.31 us at all five corners on the schematic (runs/adc_stage_bench.md), and within 1.98 and 3.25 us after extraction (signoff run of 67edd76). Every deck finds its operating point at IIN = 0 without a transient fallback, the decide and small-step decks with the residue deck's 1e13 ohm shunt. The step from 4 uA to 15.625 nA is still 29 to 132 nA off 10 us later after extraction, so the stretch row recover stays unmet.
-     - benches/smallstep.sp and the stretch row recover of signoff/adc_stage.toml (runs/adc_stage_bench.md, runs/adc_stage_compensation.md). tests/test_figures.py holds the recover figure (a case just past 4 us, unequal steps in both orders, a waveform that never settles).
+     - A keep-alive of IREF/16 into IIN, removed at IOUT and at the comparator (6cea8c2, designs/adc_stage/sizing-notes.md). With the tracking nulling resistors of 2707d10, every 5 nA step recovers within 1.71 us and the step from 0 to 15.625 nA within 3.31 us at all five corners on the schematic (runs/adc_stage_bench.md), and within 1.98 and 3.25 us after extraction (signoff run of 67edd76). Every deck finds its operating point at IIN = 0 without a transient fallback, the decide and small-step decks with the residue deck's 1e13 ohm shunt. The step from 4 uA to 15.625 nA was still 29 to 132 nA off 10 us later after extraction, and the row recover, binding since issue 17, stays on signoff/pending (DR23).
+     - benches/smallstep.sp and the binding row recover of signoff/adc_stage.toml (runs/adc_stage_bench.md, runs/adc_stage_compensation.md). tests/test_figures.py holds the recover figure (a case just past 4 us, unequal steps in both orders, a waveform that never settles).
    * - DR17
      - The A2 loop nearly oscillates at ss_hot, so settling fails
      - After a step from 0 to 4 uA IOUT last leaves the 8 nA band 6.15 us later, and a 50 nA step at full scale rings at 5.4 MHz with a damping ratio near 0.04, because A2's crossover lies above gm(MPTA)/C(G2).
@@ -185,7 +185,7 @@ The architecture's design review added DR16 to DR20 after the first stage landed
      - Every bias branch copies IREF and the full scale equals IREF, so at IREF = IIN = 4.4 uA the stage draws 15.41 uA at tt and 15.45 uA at ff_cold.
      - high
      - a = 1/4 with one turnaround unit, and A2 and A3 tails of IREF/8 and IREF/16 (6cea8c2). The stage draws at most 14.56 uA at IREF = 4.4 uA after extraction, with the keep-alive and the nulling-resistor bias paid for (signoff run of 67edd76).
-     - The residue deck takes IREF as a parameter, and the stretch row supply_high of signoff/adc_stage.toml runs it at 4.4 uA at every corner (runs/adc_stage_supply_high.md). tests/test_figures.py reads a sweep at 4.4 uA and fails on an IREF that differs between rows.
+     - The residue deck takes IREF as a parameter, and the binding row supply_high of signoff/adc_stage.toml runs it at 4.4 uA at every corner (runs/adc_stage_supply_high.md). tests/test_figures.py reads a sweep at 4.4 uA and fails on an IREF that differs between rows.
    * - DR20
      - The held IOUT node rings numerically with trapezoidal integration
      - With the default method IOUT alternates by up to 60 nA from one time step to the next after a step from 4 uA to 15.625 nA, which a settling measurement reads as a real miss.
@@ -262,7 +262,7 @@ The architecture's design review added DR21 to DR25 after the stage's repairs la
      - Unmet small-input settling could leave the printed list
      - The step from 4 uA to 15.625 nA is guarded only by the stretch row recover, and supply_high is a stretch row.
      - high
-     - recover and supply_high are binding rows of signoff/adc_stage.toml. recover stands on signoff/pending with its figure, because the step to 15.625 nA is still 143 to 482 nA off 10 us later on the schematic. The slewing op-amp outputs tried for it are in designs/adc_stage/sizing-notes.md, section Slewing op-amp outputs.
+     - recover and supply_high are binding rows of signoff/adc_stage.toml. recover stands on signoff/pending with its figure, because the step to 15.625 nA is still 143 to 482 nA off 10 us later on the schematic and 57 to 299 nA after extraction (`make bench` and the signoff run of bd0df50). The slewing op-amp outputs tried for it are in designs/adc_stage/sizing-notes.md, section Slewing op-amp outputs.
      - The binding rows recover and supply_high in every signoff run, the pending row adc_stage:spec:recover, and runs/adc_stage_slewing.md.
    * - DR24
      - The DC supply row does not bound what the stage draws while converting

@@ -257,9 +257,5 @@ def test_schematic_agrees_with_its_hand_figure(schematic):
 
 
 @pytest.mark.sim
-@pytest.mark.xfail(strict=True, reason="C dV f is 0.40 times the convert bench's excess over the mean "
-                   "of the DC points at tt on the schematic of 8a0877d, because IOUT runs up to "
-                   "2.9 uA above its final value from 0.5 to 3 us after each step from 0 to 4 uA, "
-                   "and the output leg's extra current is not in the hand figure")
 def test_schematic_charge_term_within_a_factor_of_two_of_the_excess(schematic):
     assert 0.5 < schematic.gate / schematic.excess < 2

@@ -25,6 +25,10 @@ At 67edd76 the threshold lay 5.3 to 10.8 nA above 2 uA, as far as the decide ben
 | comparator leg copied from G1 against PB copies under a cascode on VX, D from an unstarved inverter, on 67edd76 | 0.53 to 0.95 | ends at the wrong level at tt, ff_cold, sf and fs, 2.74 at ss_hot | branch comparator, not merged |
 | MNKC trimmed, DB and D from unstarved inverters, bfe5e17 | 0.52 to 0.71 | 1.28 to 1.58 | `bomcellsizer bench adc_stage decide --netlist build/extracted/adc_stage.spice` at bfe5e17, and the signoff run in the CI run of 55721c1 |
 | A2 slew boost and a second inverter source of about 1 uA | ends at the wrong level at tt, ff_cold, sf and fs, 0.44 at ss_hot | 0.99 to 1.14 | branch slewtry, not merged: `make bench` and the signoff run of a clean-clone CI run at ad8123c |
+| second-inverter source three starve sources wide, bd0df50 | 0.48 to 0.67 | 1.08 to 1.32 | `make bench` and the signoff run of bd0df50 |
+| class-AB A2, a flipped-voltage-follower OTA, unlimited or limited to 0.5 uA a side | D ends low after the up step at tt | | variants y1, w1 and z1 of runs/adc_stage_slewing.md |
+| second-inverter source as in bd0df50 and A2's tail 0.35 uA | | 0.96 to 1.17, and no operating point at exactly 2 uA at ff_cold | runs/adc_stage_slewing.md, section After extraction |
+| the same with A2's tail 0.5 uA | | 0.91 to 1.04, D ends low at ff_cold | runs/adc_stage_slewing.md, section After extraction |
 
 The comparator leg copied from G1 removes A2 from the decision. Its threshold lay within 0.75 nA of 2 uA on the schematic of a first version built on 1a454b1, and 1.75 nA above 2 uA after extraction at tt and sf. In the extracted transient at tt, though, the input node swung between 0.8 and 1.9 V for 1 us after the step while A1 recovered, VX drifted by 33 mV over 3 us with the nulling-resistor bias current, and the comparator still sat at its trip point 3 us after the step.
 
@@ -59,3 +63,7 @@ With a mirror gain of 4 or more T dipped 0.6 to 0.8 V below VX during the up ste
 An nMOS from G2 to T with its gate on VX, which conducts only once T falls a threshold below VX, was added to the schematic of bfe5e17 to pull G2 down during the up step. It changed nothing (0.52 to 0.70 us) and left the gain error as it was, because T falls only about 0.6 V below VX, near the device's threshold.
 
 A faster G2 needs more tail current, and the tail current raises A2's crossover at IIN = 0, where the second pole gm(MPTA)/C(G2) is lowest. A pair with a lower gm/ID keeps the crossover but slows the small-signal settling that the 1.95 nA decision also needs. The decision row therefore needs an A2 whose output slews and whose input node T recovers as fast, which a tail boost alone does not give, or a keep-alive large enough to raise gm(MPTA) at IIN = 0. The supply budget leaves 0.44 uA at IREF = 4.4 uA for either.
+
+## Comparator
+
+The comparator, not only G2, limits the decision. Once the loops settle the decide bench leaves 1.95 nA at the comparator node, and a step of 2 nA straight into that node takes 2.8 us to reach D on the schematic of bd0df50 and does not reach it within 3 us after extraction (runs/adc_stage_slewing.md, section Comparator). The stage decides in about 1 us because G2 overshoots after each step while T sits below VX, which gives the comparator tens of nA. designs/adc_stage/sizing-notes.md, section Slewing op-amp outputs, draws the conclusion.

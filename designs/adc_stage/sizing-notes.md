@@ -117,11 +117,11 @@ The units are 1 x 10 um for both types. The output copy MPOU has its own unit en
 
 The first sizing keeps the gate lines small so that op-amp tails of 0.5 to 0.75 uA slew them within the 1 us decision row, and it gives up mc_gain_error and mc_decision_errors, which stay pending. feasibility.md shows that slewing alone cannot close the gap. A matched unit's channel delay grows with the area that matching buys, and with the decision and settling rows met the doubling path cannot come below about 5.5 % at 3 sigma at 0.25 uA, whatever the area.
 
-On the schematic the sizing meets gain_error, decision_errors, supply and decision at all five corners (runs/adc_stage_bench.md, from `make bench` at 55721c1). The worst figures are 0.160 % gain error at ss_hot, 13.24 uA at sf and 0.71 us at ss_hot.
+On the schematic the sizing meets gain_error, decision_errors, supply and decision at all five corners (runs/adc_stage_bench.md, from `make bench`). The worst figures are 0.160 % gain error at ss_hot, 13.24 uA at sf and 0.67 us at ss_hot.
 
 ## After extraction
 
-The decision takes 1.28 to 1.58 us after extraction against 0.52 to 0.71 us on the schematic (runs/adc_stage_decision.md). After the up step G2 slews 0.5 V at A2's tail of IREF/16 for about 0.9 us, and the starved second inverter needs another 0.4 us to lift its output. Before bfe5e17 D itself hung on the starved inverter and rose for 1.5 us, which put the decision at 2.13 to 2.34 us. A faster G2 needs more A2 tail current, which raises A2's crossover at IIN = 0 above what the margin allows, so the row stays pending until the op-amp outputs slew (class AB).
+The decision takes 1.08 to 1.32 us after extraction against 0.48 to 0.67 us on the schematic (the signoff run and `make bench` of bd0df50, runs/adc_stage_decision.md). After the up step G2 slews 0.5 V at A2's tail of IREF/16 for about 0.6 to 0.9 us, and the comparator then needs about 0.4 us. With one starve source the second inverter took another 0.35 us to lift X2 through its wiring, which put the decision at 1.28 to 1.58 us, and before bfe5e17 D itself hung on the starved inverter and rose for 1.5 us. The section Slewing op-amp outputs explains why a faster G2 alone does not close the row.
 
 On the first layout the gain error after extraction rose from 0.03 to 0.06 % to about 0.2 %, about 8 nA at the near points, and the power-up row read 0.15 to 0.20 % against 0.001 %. The first layout's source rails were strings along each row, not trees, so the mirror sources sat at different potentials. At IIN = 0.25 uA a hand figure from the extracted VSS and VDD networks, with the schematic's currents and gm/ID, accounted for the shift within a few per cent, and most of it came from the MNTA sources sitting higher on VSS than the MNIN sources (runs/adc_stage_gain_hand.md). The layout now straps each supply source to the tap strip under its row and joins the strips by wide rails, which takes almost all of that shift away (runs/adc_stage_rails.md). These rails are a mesh, not the architecture's tree. The common-centroid arrays of the architecture's layout section are the next step, before any further sizing.
 
