@@ -4,7 +4,7 @@ powerup: adc_stage starting from 0 V, supply first and IREF after it
 * arrives 10 us after the supply has settled, so nothing but the stage's own start-up path and
 * its couplings can lift the reference mirror out of the zero-current state.
 * Gear integration, because with the trapezoidal default the held IOUT node rings numerically.
-.options method=gear
+.options method=gear klu
 .model dclamp d(is=1e-12 n=0.5 xti=0 eg=0)
 
 * supply

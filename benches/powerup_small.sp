@@ -2,7 +2,7 @@ powerup_small: adc_stage starting from 0 V at IIN = 0, 31.25 nA and 0.125 uA
 
 * The power-up of the powerup deck at three small inputs. Each input feeds its own instance and the
 * instances share only the ideal supply, so one transient judges all three.
-.options method=gear
+.options method=gear klu
 .model dclamp d(is=1e-12 n=0.5 xti=0 eg=0)
 
 * supply

@@ -222,7 +222,7 @@ Findings of the stage as built
      - The comparator's threshold sat as far from IREF/2 as the decide bench's step
      - On the schematic of 67edd76 a DC sweep put the threshold 5.3 to 10.8 nA above 2 uA at the five corners, against the decide bench's 7.8 nA. The up step ended right only because the transient had not settled within 3 us. MNKC, eight stacked 1 um units, carried 3.1 % more than an eighth of a unit.
      - high
-     - MNKC is eight stacked units of 0.97 um (bfe5e17), which puts the threshold within 2.7 nA of 2 uA at every corner on the schematic. DB and D come from unstarved inverters, which took the extracted decision from 2.13 to 2.34 us to 1.28 to 1.58 us. The row stays pending, because G2 still slews for about 0.9 us (runs/adc_stage_decision.md).
+     - MNKC is eight stacked units of 0.97 um (bfe5e17), which puts the threshold within 2.7 nA of 2 uA at every corner on the schematic. DB and D come from unstarved inverters, which took the extracted decision from 2.13 to 2.34 us to 1.28 to 1.58 us, and a second inverter three starve sources wide (bd0df50) took it to 1.08 to 1.32 us. The row stays pending, because G2 slews at A2's tail and the comparator resolves its final 1.95 nA slowly (runs/adc_stage_decision.md).
      - runs/adc_stage_decision.md (threshold at five corners before and after, and the attempts), the decide bench at every corner after extraction.
    * - R11
      - The DC start-up path was only shown together with the supply ramp
