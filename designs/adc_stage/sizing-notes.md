@@ -107,7 +107,7 @@ Four findings come out of them.
 - A class-AB pair raises its gm with its current, since in weak inversion gm is the current over n UT at any current. It gives no more slew per transconductance than a tail, and the larger gm raises the crossover while A2's second pole gm(MPTA)/C(G2) stays where IIN = 0 puts it. With both op-amps class AB (r3) the loops fall into a limit cycle after the step to 15.625 nA.
 - The decision rests on the comparator as much as on G2. Once the loops settle, the decide bench leaves 1.95 nA at the comparator node, and a step of 2 nA into that node takes 2.8 us to reach D on the schematic and does not reach it within 3 us after extraction (runs/adc_stage_slewing.md, section Comparator). The stage decides within about 1 us only because G2 overshoots after each step, while T sits below VX until CA2's charge has passed, and that overshoot gives the comparator tens of nA. Every variant that settled G2 faster also removed the overshoot, and D ended low after the up step.
 
-The decision row therefore needs a comparator that resolves a few nA well within 1 us, or a comparator leg with more than 2c of the doubled current, and both cost supply that IREF = 4.4 uA does not leave (0.44 uA). Recover and powerup_small need the compensation charge to bypass T, which the drain follower does for 0.75 uA of supply. What went in is the cheap part of the decision path, the second inverter's source, which shortens the decision after extraction by about 0.2 us at no cost at the worst supply point. The loops are unchanged and keep their margins (runs/adc_stage_loop.md).
+The decision row therefore needs a comparator that resolves a few nA well within 1 us, or a comparator leg with more than 2c of the doubled current, and both cost supply that IREF = 4.4 uA does not leave (0.44 uA). Recover and powerup_small need the compensation charge to bypass T, which the drain follower does for 0.75 uA of supply. What went in is the cheap part of the decision path, the second inverter's source, which shortens the decision after extraction by about 0.2 us at no cost at the worst supply point. The loops are unchanged. After extraction their least margin is 46.5 deg, A1 at ss_hot and IIN = 0, in the signoff run of the clean-clone CI run of 33e4e27.
 
 ## Matching at 0.25 uA
 
