@@ -4,9 +4,10 @@ loop: adc_stage loop gain of one op-amp loop by Tian's probe, over IIN
 * test whose op-amp output devices drive loop_drive) beside this deck, once for each op-amp.
 .include header.spice
 .include probed.spice
-.options klu rshunt=1e13
-* rshunt as in the residue deck. Without it the A1 copy of the extracted stage of bfe5e17 found no
-* operating point at ff_cold.
+.options klu rshunt=1e12
+* A 1e12 ohm shunt at every node, ten times the residue deck's. Without a shunt the A1 copy of the
+* extracted stage of bfe5e17 found no operating point at ff_cold, and with 1e13 ohm the A2 copy of the
+* extraction in the CI run of ef204ce did not either. The margins moved by 0.4 deg at most.
 
 * IIN comes as from a previous stage, through 100 fF and a clamp to VDD.
 * xti=0 eg=0 keep the clamp's leakage at 1 pA up to 125 C, where the default diode leaks milliamperes.
