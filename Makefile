@@ -24,7 +24,7 @@ lef: layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lef.tcl
 
 bench: build/netlist/adc_stage.spice
-	$(BOMCELLSIZER) bench adc_stage residue decide powerup powerup_small startup smallstep convert --record $(BENCH_RECORD) \
+	$(BOMCELLSIZER) bench adc_stage residue decide hold powerup powerup_small startup smallstep convert --record $(BENCH_RECORD) \
 		$(if $(JOBS),--jobs $(JOBS)) --command "make bench$(if $(JOBS), JOBS=$(JOBS))"
 
 test:

@@ -21,6 +21,11 @@ RESIDUE_FILES = ("residue_high.txt", "residue_just_above.txt", "residue_half.txt
 DECIDE_WINDOW_S = 3e-6
 DECIDE_FILES = {"up": "decide_up.txt", "down": "decide_down.txt"}
 
+HOLD_WINDOW_S = 16e-6
+HOLD_JUDGED_S = 5e-6
+# Each step writes its transient to hold_STEP.txt.
+HOLD_STEPS = ("below_8n", "below_31n", "above_8n", "above_31n")
+
 RECOVER_WINDOW_S = 10e-6
 RECOVER_BAND_A = 8e-9
 # Each step writes its transient to smallstep_STEP.txt and its DC final to smallstep_STEP_final.txt.
@@ -240,6 +245,14 @@ def after_step(table: dict[str, list[float]], source: str, length: float) -> tup
     return time, begin, begin + length
 
 
+def final_bit(iin: list[float], iref: list[float], source: str) -> bool:
+    """The ideal bit of the input on the last row."""
+    excess = 2 * iin[-1] - iref[-1]
+    if abs(excess) < THRESHOLD_BAND_A:
+        raise FigureError(f"{source}: the final input has no ideal bit")
+    return excess > 0
+
+
 def decision_time(table: dict[str, list[float]], source: str) -> float:
     """Last crossing of VDD/2 by D within the window after the step, in seconds from the step."""
     time, begin, end = after_step(table, source, DECIDE_WINDOW_S)
@@ -248,10 +261,7 @@ def decision_time(table: dict[str, list[float]], source: str) -> float:
     d = column(table, "v(d)", source)
     vdd = column(table, "v(vdd)", source)
     threshold = value_at(time, vdd, end) / 2
-    excess = 2 * iin[-1] - iref[-1]
-    if abs(excess) < THRESHOLD_BAND_A:
-        raise FigureError(f"{source}: the final input has no ideal bit")
-    high = excess > 0
+    high = final_bit(iin, iref, source)
 
     final = value_at(time, d, end)
     if (final > threshold) != high:
@@ -270,6 +280,37 @@ def decide_from_folder(folder: str | Path) -> dict[str, float]:
         path = Path(folder) / name
         figures[f"decide_{step}_us"] = 1e6 * decision_time(read_table(path), str(path))
     figures["decide_us"] = max(figures.values())
+    return figures
+
+
+# Hold bench
+
+def held_decision(table: dict[str, list[float]], source: str) -> tuple[bool, float]:
+    """Whether D lies on the wrong side of VDD/2 in the judged span at the end of the window, and
+    its last crossing of VDD/2 within the window in seconds from the step, 0 without one."""
+    time, begin, end = after_step(table, source, HOLD_WINDOW_S)
+    iin = column(table, "i(vin)", source)
+    iref = column(table, "i(vref)", source)
+    d = column(table, "v(d)", source)
+    vdd = column(table, "v(vdd)", source)
+    threshold = value_at(time, vdd, end) / 2
+    high = final_bit(iin, iref, source)
+
+    _, judged = window(time, d, end - HOLD_JUDGED_S, end)
+    wrong = any((value > threshold) != high for value in judged)
+    window_time, window_d = window(time, d, begin, end)
+    found = crossings(window_time, window_d, threshold)
+    return wrong, found[-1] - begin if found else 0.0
+
+
+def hold_from_folder(folder: str | Path) -> dict[str, float]:
+    figures = {}
+    for step in HOLD_STEPS:
+        path = Path(folder) / f"hold_{step}.txt"
+        wrong, last_edge = held_decision(read_table(path), str(path))
+        figures[f"hold_{step}_wrong"] = int(wrong)
+        figures[f"hold_{step}_last_edge_us"] = 1e6 * last_edge
+    figures["wrong_steps"] = sum(figures[f"hold_{step}_wrong"] for step in HOLD_STEPS)
     return figures
 
 
@@ -365,7 +406,7 @@ def smallstep_from_folder(folder: str | Path) -> dict[str, float]:
 
 
 BENCHES = {"residue": residue_from_folder, "decide": decide_from_folder,
-           "smallstep": smallstep_from_folder}
+           "hold": hold_from_folder, "smallstep": smallstep_from_folder}
 
 
 def format_figure(value: float) -> str:

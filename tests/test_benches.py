@@ -95,6 +95,20 @@ def test_decide_that_never_decides_in_the_window_fails(tmp_path):
     assert isinstance(outcome, spice.SpiceError)
 
 
+def test_hold_of_a_clean_stage(tmp_path):
+    result = figures(tmp_path, "hold")
+    assert result["wrong_steps"] == 0
+    assert result["hold_above_8n_last_edge_us"] == 0
+
+
+@pytest.mark.parametrize("offset, step", [("16n", "above_8n"), ("-16n", "below_8n")])
+def test_hold_threshold_just_past_the_nearest_step(tmp_path, offset, step):
+    # The threshold moves past 2 IIN - IREF = +/-15.625 nA, so D settles on the wrong side.
+    result = figures(tmp_path, "hold", offset=offset)
+    assert result["wrong_steps"] == 1
+    assert result[f"hold_{step}_wrong"] == 1
+
+
 def test_powerup_of_a_clean_stage(tmp_path):
     result = figures(tmp_path, "powerup")
     assert result["error_pct"] < 0.01

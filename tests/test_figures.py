@@ -473,6 +473,133 @@ def test_missing_decide_file_fails(tmp_path):
         figures.decide_from_folder(tmp_path)
 
 
+# Hold
+
+HOLD_STEP_AT = 1e-6
+# the first time of the judged span, 11 us after the step
+JUDGED_FROM = HOLD_STEP_AT + figures.HOLD_WINDOW_S - figures.HOLD_JUDGED_S
+HOLD_INPUTS = {
+    "below_8n": (1.5e-6, 2e-6 - 7.8125e-9),
+    "below_31n": (1.5e-6, 2e-6 - 31.25e-9),
+    "above_8n": (2.5e-6, 2e-6 + 7.8125e-9),
+    "above_31n": (2.5e-6, 2e-6 + 31.25e-9),
+}
+
+
+def held(high, wrong_spans=()):
+    """D at the level of bit high, and at the other level within each span of time."""
+    def level(time):
+        wrong = any(start <= time < stop for start, stop in wrong_spans)
+        return VDD if high != wrong else 0.0
+    return level
+
+
+def hold_rows(start_iin, final_iin, d_of_time, stop=17.1e-6, step=5e-9):
+    rows = []
+    for index in range(int(round(stop / step)) + 1):
+        time = index * step
+        fraction = min(max((time - HOLD_STEP_AT) / 10e-9, 0.0), 1.0)
+        iin = start_iin + (final_iin - start_iin) * fraction
+        rows.append((time, iin, IREF, d_of_time(time), VDD))
+    return rows
+
+
+def hold_table(rows) -> dict[str, list[float]]:
+    return {name.lower(): list(values) for name, values in zip(DECIDE_COLUMNS, zip(*rows))}
+
+
+def held_decision(step, wrong_spans=(), final_iin=None, stop=17.1e-6):
+    start_iin, step_iin = HOLD_INPUTS[step]
+    final_iin = step_iin if final_iin is None else final_iin
+    rows = hold_rows(start_iin, final_iin, held(2 * final_iin > IREF, wrong_spans), stop)
+    return figures.held_decision(hold_table(rows), f"hold_{step}.txt")
+
+
+def write_hold(tmp_path, wrong_spans=None):
+    wrong_spans = wrong_spans or {}
+    for step, (start_iin, final_iin) in HOLD_INPUTS.items():
+        d = held(2 * final_iin > IREF, wrong_spans.get(step, ()))
+        write_table(tmp_path / f"hold_{step}.txt", DECIDE_COLUMNS, hold_rows(start_iin, final_iin, d))
+
+
+def test_hold_of_right_steps(tmp_path):
+    write_hold(tmp_path)
+    result = figures.hold_from_folder(tmp_path)
+    assert result == {**{f"hold_{step}_{name}": 0 for step in HOLD_INPUTS
+                         for name in ("wrong", "last_edge_us")}, "wrong_steps": 0}
+
+
+def test_hold_wrong_sample_just_inside_the_judged_span_counts():
+    wrong, _ = held_decision("below_8n", [(JUDGED_FROM + 1e-9, JUDGED_FROM + 6e-9)])
+    assert wrong
+
+
+def test_hold_wrong_sample_just_before_the_judged_span_does_not_count():
+    wrong, last_edge = held_decision("below_8n", [(JUDGED_FROM - 6e-9, JUDGED_FROM - 1e-9)])
+    assert not wrong
+    assert last_edge == pytest.approx(10.9975e-6, abs=1e-12)
+
+
+@pytest.mark.parametrize("settles, wrong", [(10.99e-6, False), (11.01e-6, True)])
+def test_hold_crossing_at_the_start_of_the_judged_span(settles, wrong):
+    # D falls on the overshoot of the step and comes back high when it settles.
+    result = held_decision("above_8n", [(HOLD_STEP_AT + 0.2e-6, HOLD_STEP_AT + settles)])
+    assert result[0] == wrong
+    assert result[1] == pytest.approx(settles, abs=5e-9)
+
+
+def test_hold_last_edge_is_the_last_of_several_crossings():
+    spans = [(HOLD_STEP_AT + 1e-6, HOLD_STEP_AT + 2e-6), (HOLD_STEP_AT + 3e-6, HOLD_STEP_AT + 5e-6),
+             (HOLD_STEP_AT + 16.05e-6, 20e-6)]
+    wrong, last_edge = held_decision("below_31n", spans)
+    # The span after the window's end is neither judged nor crossed within the window.
+    assert not wrong
+    assert last_edge == pytest.approx(5e-6, abs=5e-9)
+
+
+@pytest.mark.parametrize("first, second", [
+    ([(JUDGED_FROM + 1e-6, JUDGED_FROM + 1.01e-6)], [(HOLD_STEP_AT + 0.1e-6, 20e-6)]),
+    ([(HOLD_STEP_AT + 0.1e-6, 20e-6)], [(JUDGED_FROM + 1e-6, JUDGED_FROM + 1.01e-6)]),
+])
+def test_hold_counts_wrong_steps_in_either_order(tmp_path, first, second):
+    write_hold(tmp_path, {"below_31n": first, "above_8n": second})
+    result = figures.hold_from_folder(tmp_path)
+    assert result["wrong_steps"] == 2
+    assert [result[f"hold_{step}_wrong"] for step in HOLD_INPUTS] == [0, 1, 1, 0]
+
+
+def test_hold_table_ending_before_the_window_end_fails():
+    with pytest.raises(FigureError, match="data end"):
+        held_decision("above_31n", stop=16.9e-6)
+
+
+@pytest.mark.parametrize("offset, fails", [(0.49e-9, True), (-0.49e-9, True), (0.51e-9, False)])
+def test_hold_final_input_within_the_threshold_band_fails(offset, fails):
+    if fails:
+        with pytest.raises(FigureError, match="no ideal bit"):
+            held_decision("above_8n", final_iin=2e-6 + offset)
+    else:
+        assert held_decision("above_8n", final_iin=2e-6 + offset) == (False, 0.0)
+
+
+@pytest.mark.parametrize("step", HOLD_INPUTS)
+def test_missing_hold_file_fails(tmp_path, step):
+    write_hold(tmp_path)
+    (tmp_path / f"hold_{step}.txt").unlink()
+    with pytest.raises(FigureError, match="cannot read"):
+        figures.hold_from_folder(tmp_path)
+
+
+def test_garbled_hold_table_fails(tmp_path):
+    write_hold(tmp_path)
+    path = tmp_path / "hold_above_31n.txt"
+    lines = path.read_text().splitlines()
+    lines[2500] = lines[2500][: len(lines[2500]) // 2]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(FigureError, match="values for 5 columns"):
+        figures.hold_from_folder(tmp_path)
+
+
 # Smallstep
 
 SMALLSTEP_COLUMNS = ("time", "i(Vin)", "i(Vout)", "v(d)", "v(vdd)")
@@ -704,6 +831,17 @@ def test_post_prints_every_step(tmp_path, monkeypatch, capsys):
     assert "recover_us = 3" in printed
     assert len(printed) == len(SMALLSTEP_INPUTS) + 1 + len(figures.LINEAR_STEPS)
     assert "overshoot_62n_pct = 0" in printed
+
+
+def test_post_prints_hold_figures(tmp_path, monkeypatch, capsys):
+    write_hold(tmp_path, {"above_31n": [(JUDGED_FROM + 1e-6, JUDGED_FROM + 1.01e-6)]})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert figures.main(["hold"]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert "wrong_steps = 1" in printed
+    assert "hold_above_31n_wrong = 1" in printed
+    assert "hold_below_8n_last_edge_us = 0" in printed
+    assert len(printed) == 2 * len(HOLD_INPUTS) + 1
 
 
 def test_post_fails_without_figures(tmp_path, monkeypatch, capsys):
