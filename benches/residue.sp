@@ -52,68 +52,19 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 
-* A piece whose operating point fails is solved once more at gmin = 1e-13, and a piece that fails
-* again leaves no table. solved is set to 0 before each run, because a failed run leaves the
-* plot of the run before it current.
-
-let solved = 0
 dc Vpoint 0 7 1
-let solved = length(v(d))
-if solved = 8
-  wrdata residue_high.txt i(Vin) i(Vref) i(Vout) v(d) v(vdd) i(Vdut)
-else
-  option gmin=1e-13
-  dc Vpoint 0 7 1
-  wrdata residue_high.txt i(Vin) i(Vref) i(Vout) v(d) v(vdd) i(Vdut)
-  option gmin=1e-12
-end
+wrdata residue_high.txt i(Vin) i(Vref) i(Vout) v(d) v(vdd) i(Vdut)
 
-let solved = 0
 dc Vpoint 8 8 1
-let solved = length(v(d))
-if solved = 1
-  wrdata residue_just_above.txt i(Vin) i(Vref) i(Vout) v(d) v(vdd) i(Vdut)
-else
-  option gmin=1e-13
-  dc Vpoint 8 8 1
-  wrdata residue_just_above.txt i(Vin) i(Vref) i(Vout) v(d) v(vdd) i(Vdut)
-  option gmin=1e-12
-end
+wrdata residue_just_above.txt i(Vin) i(Vref) i(Vout) v(d) v(vdd) i(Vdut)
 
-let solved = 0
 dc Vpoint 9 9 1
-let solved = length(v(d))
-if solved = 1
-  wrdata residue_half.txt i(Vin) i(Vref) i(Vout) v(d) v(vdd) i(Vdut)
-else
-  option gmin=1e-13
-  dc Vpoint 9 9 1
-  wrdata residue_half.txt i(Vin) i(Vref) i(Vout) v(d) v(vdd) i(Vdut)
-  option gmin=1e-12
-end
+wrdata residue_half.txt i(Vin) i(Vref) i(Vout) v(d) v(vdd) i(Vdut)
 
-let solved = 0
 dc Vpoint 10 10 1
-let solved = length(v(d))
-if solved = 1
-  wrdata residue_just_below.txt i(Vin) i(Vref) i(Vout) v(d) v(vdd) i(Vdut)
-else
-  option gmin=1e-13
-  dc Vpoint 10 10 1
-  wrdata residue_just_below.txt i(Vin) i(Vref) i(Vout) v(d) v(vdd) i(Vdut)
-  option gmin=1e-12
-end
+wrdata residue_just_below.txt i(Vin) i(Vref) i(Vout) v(d) v(vdd) i(Vdut)
 
-let solved = 0
 dc Vpoint 11 18 1
-let solved = length(v(d))
-if solved = 8
-  wrdata residue_low.txt i(Vin) i(Vref) i(Vout) v(d) v(vdd) i(Vdut)
-else
-  option gmin=1e-13
-  dc Vpoint 11 18 1
-  wrdata residue_low.txt i(Vin) i(Vref) i(Vout) v(d) v(vdd) i(Vdut)
-  option gmin=1e-12
-end
+wrdata residue_low.txt i(Vin) i(Vref) i(Vout) v(d) v(vdd) i(Vdut)
 .endc
 .end

@@ -317,7 +317,7 @@ def stage_circuit(sizing: dict) -> Circuit:
               "comparator")
 
     # MNC2 is weak so that the second inverter trips between the two levels at which the
-    # followers hold X1, about 0.7 V and 1.7 V.
+    # followers hold X1, about a threshold below and above CMP.
     build.add("MNC2", "nmos", "X2", "X1", "VSS", _size(sizing, "comparator.second_n", "nmos"),
               "comparator")
 

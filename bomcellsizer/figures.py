@@ -253,15 +253,30 @@ def final_bit(iin: list[float], iref: list[float], source: str) -> bool:
     return excess > 0
 
 
-def decision_time(table: dict[str, list[float]], source: str) -> float:
-    """Last crossing of VDD/2 by D within the window after the step, in seconds from the step."""
-    time, begin, end = after_step(table, source, DECIDE_WINDOW_S)
+@dataclass(frozen=True)
+class StepDecision:
+    """D after a step, with VDD/2 at the window's end and the ideal bit of the final input."""
+    time: list[float]
+    d: list[float]
+    begin: float
+    end: float
+    threshold: float
+    high: bool
+
+
+def step_decision(table: dict[str, list[float]], source: str, length: float) -> StepDecision:
+    time, begin, end = after_step(table, source, length)
     iin = column(table, "i(vin)", source)
     iref = column(table, "i(vref)", source)
     d = column(table, "v(d)", source)
     vdd = column(table, "v(vdd)", source)
-    threshold = value_at(time, vdd, end) / 2
-    high = final_bit(iin, iref, source)
+    return StepDecision(time, d, begin, end, value_at(time, vdd, end) / 2, final_bit(iin, iref, source))
+
+
+def decision_time(table: dict[str, list[float]], source: str) -> float:
+    """Last crossing of VDD/2 by D within the window after the step, in seconds from the step."""
+    step = step_decision(table, source, DECIDE_WINDOW_S)
+    time, d, begin, end, threshold, high = step.time, step.d, step.begin, step.end, step.threshold, step.high
 
     final = value_at(time, d, end)
     if (final > threshold) != high:
@@ -288,13 +303,8 @@ def decide_from_folder(folder: str | Path) -> dict[str, float]:
 def held_decision(table: dict[str, list[float]], source: str) -> tuple[bool, float]:
     """Whether D lies on the wrong side of VDD/2 in the judged span at the end of the window, and
     its last crossing of VDD/2 within the window in seconds from the step, 0 without one."""
-    time, begin, end = after_step(table, source, HOLD_WINDOW_S)
-    iin = column(table, "i(vin)", source)
-    iref = column(table, "i(vref)", source)
-    d = column(table, "v(d)", source)
-    vdd = column(table, "v(vdd)", source)
-    threshold = value_at(time, vdd, end) / 2
-    high = final_bit(iin, iref, source)
+    step = step_decision(table, source, HOLD_WINDOW_S)
+    time, d, begin, end, threshold, high = step.time, step.d, step.begin, step.end, step.threshold, step.high
 
     _, judged = window(time, d, end - HOLD_JUDGED_S, end)
     wrong = any((value > threshold) != high for value in judged)

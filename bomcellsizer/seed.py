@@ -61,7 +61,7 @@ EXTRACT_VGS_V = 1.65
 STARTUP_SHAPES = {"startup": {"w": 0.5, "l": 2.0}, "bias.startup": {"w": 0.5, "l": 10.0}}
 # MNC2 sets where the second inverter trips, which no equation here sizes, so it keeps the hand
 # sizing's shape.
-SECOND_N_SHAPE = {"w": 0.5, "l": 10.0}
+SECOND_N_SHAPE = {"w": 0.5, "l": 4.0}
 
 # A group that misses its share is lengthened by its shortfall this many times at most.
 ROUNDS = 4

@@ -230,6 +230,12 @@ Findings of the stage as built
      - medium
      - benches/startup.sp holds G3 at 0 V and G2 at VDD by .ic without uic at full VDD with IREF present and releases them. The stage leaves that state at every corner, and a copy without MNSU stays dead. From other dead states a copy without MNSU still starts, through A3's input device conducting backwards into G3 once VX rests a threshold above it (runs/adc_stage_startup.md).
      - The binding rows startup and startup_error, tests/test_benches.py with tests/faults/startup_device_removed.patch, and the listed expected failure test_startup_without_the_startup_device_stays_dead_from_other_states.
+   * - R12
+     - D went wrong and toggled after steps ending near the threshold
+     - Stepping from 1.5 to 1.9921875 uA, D ended toggling at tt and ss_hot (hold bench, schematic of a8f0267).
+     - high
+     - MPCF's well on CMP, comparator starve sources on diode MPCB.
+     - Row decision_hold.
 
 Review of the coupled trade
 ---------------------------

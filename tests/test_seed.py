@@ -145,7 +145,7 @@ def test_seed_comparator_bias_diode_is_a_quarter_of_the_pmos_bias_diode(derived)
     comparator = derived.sizing["comparator"]
     assert ratio(comparator["bias_diode"]) == pytest.approx(
         ratio(derived.sizing["bias"]["reference_p"]) / 4, rel=0.01)
-    assert comparator["second_n"] == {"w": 0.5, "l": 10.0}
+    assert comparator["second_n"] == {"w": 0.5, "l": 4.0}
 
 
 def test_seed_toml_reads_back(derived):

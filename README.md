@@ -31,7 +31,7 @@ The two set-up commands are `make size`, which comes with the optimiser, and `ma
 | `make tables` | sweeps sg13_hv_nmos and sg13_hv_pmos at the five MOS corners and at -40, 27 and 125 C into build/gmid/, with a plot of gm/ID at the five corners (`python3 -m bomcellsizer tables`, one run a core or `JOBS=N`) |
 | `make layout` | draws build/gds/adc_stage.gds with KLayout and the kit's PCells |
 | `make lef` | draws the layout and writes build/lef/adc_stage.lef with Magic |
-| `make bench` | runs the residue, decide, power-up, small-input power-up, start-up, small-step and converting-supply benches at the five corners on the schematic, one run a core or `JOBS=N` at a time, and writes runs/adc_stage_bench.md |
+| `make bench` | runs the residue, decide, hold, power-up, small-input power-up, start-up, small-step and converting-supply benches at the five corners on the schematic, one run a core or `JOBS=N` at a time, and writes runs/adc_stage_bench.md |
 | `python3 -m bomcellsizer convert` | compares the convert bench's average supply at tt with a hand figure of the mean DC supply at IIN = 0 and 4 uA plus C dV f, and writes runs/adc_stage_convert.md |
 | `signoff sim signoff/adc_stage.toml loop --schematic` | runs the loop bench, a command bench that the project's runner does not run, at the five corners on the schematic (leave out --schematic for the extracted layout) |
 | `python3 -m bomcellsizer equations --record runs/adc_stage_equations.md` | runs the ngspice case of each hand equation and compares the two |
@@ -48,4 +48,4 @@ The gm/ID tables are pygmid tables (pygmid 1.2.12), so `pygmid.Lookup("build/gmi
 
 ## Status
 
-The first sizing in designs/adc_stage/sizing.toml is a hand sizing, explained in designs/adc_stage/sizing-notes.md. runs/adc_stage_bench.md holds its figures on the schematic and runs/adc_stage_bench_extracted.md those after extraction. runs/adc_stage_gain_hand.md compares the gain-error shift after extraction with a hand figure from the supply rails' resistance. runs/adc_stage_rails.md records the supply rails' resistance, that shift and the convergence of the mismatch samples before and after the rails were redrawn. runs/adc_stage_keepalive.md records the keep-alive current that holds the mirror loops at small inputs, and runs/adc_stage_loop.md the loop gain and phase margin of the three op-amp loops. runs/adc_stage_startup.md records the release from the dead state at full VDD, with and without the start-up device MNSU. designs/adc_stage/feasibility.md answers whether the matching row can be met together with the decision, settling, supply and area rows, from the gm/ID tables, the hand equations, the gate-step study and the error budget, whose records are runs/adc_stage_equations.md, runs/adc_stage_gatestep.md, runs/adc_stage_budget.md, runs/adc_stage_seed.md and runs/adc_stage_trade.md. runs/adc_stage_slewing.md records the study of slewing op-amp outputs and of the comparator's resolution time, and runs/adc_stage_convert.md the converting supply against its hand figure. The project rows recover, supply_high, supply_converting and powerup_small are binding like the locked ones. signoff/pending lists what is not met or not built, each with its reason.
+The first sizing in designs/adc_stage/sizing.toml is a hand sizing, explained in designs/adc_stage/sizing-notes.md. runs/adc_stage_bench.md holds its figures on the schematic and runs/adc_stage_bench_extracted.md those after extraction. runs/adc_stage_gain_hand.md compares the gain-error shift after extraction with a hand figure from the supply rails' resistance. runs/adc_stage_rails.md records the supply rails' resistance, that shift and the convergence of the mismatch samples before and after the rails were redrawn. runs/adc_stage_keepalive.md records the keep-alive current that holds the mirror loops at small inputs, and runs/adc_stage_loop.md the loop gain and phase margin of the three op-amp loops. runs/adc_stage_startup.md records the release from the dead state at full VDD, with and without the start-up device MNSU. designs/adc_stage/feasibility.md answers whether the matching row can be met together with the decision, settling, supply and area rows, from the gm/ID tables, the hand equations, the gate-step study and the error budget, whose records are runs/adc_stage_equations.md, runs/adc_stage_gatestep.md, runs/adc_stage_budget.md, runs/adc_stage_seed.md and runs/adc_stage_trade.md. runs/adc_stage_slewing.md records the study of slewing op-amp outputs and of the comparator's resolution time, and runs/adc_stage_convert.md the converting supply against its hand figure. The project rows recover, decision_hold, supply_high, supply_converting and powerup_small are binding like the locked ones. signoff/pending lists what is not met or not built, each with its reason.
