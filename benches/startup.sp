@@ -1,8 +1,7 @@
 startup: adc_stage released from the dead state at full VDD, with IREF and IIN present
 
 * The operating point is solved with G3 and G2 held by .ic (no uic), and the transient releases them.
-* G3 at 0 V puts every copy of the reference mirror, and through MNPB and MNCB every copy of PB and
-* PBC, at zero current.
+* G3 at 0 V puts every copy of the reference mirror, and through MNPB every PB copy, at zero current.
 * G2 is held at VDD because A2's tail is a G3 copy, so with G3 alone held G2 rests on leakage well
 * below VDD. The turnaround copies then carry current, and MPZS and MNZD lift VX, which opens a second
 * start path through A3's input pair (runs/adc_stage_startup.md). With G2 at VDD only MNSU is left.

@@ -467,16 +467,12 @@ class Stage:
         currents = {"MNRF": self.iref}
         for name in ("MNSB", "MNPB"):
             currents[name] = self.copy("MNRF", self.iref, vx, name, vx)
-        for name in ("MNA2T", "MNA3T", "MNCB"):
+        for name in ("MNA2T", "MNA3T"):
             currents[name] = self.copy("MNRF", self.iref, vx, name, BIAS_VDS_V)
         pb_vds = self.tables.diode(self.side("MPPB"), currents["MNPB"]).vgs
-        for name in ("MPXS", "MPA1T", "MPGS"):
+        for name in ("MPXS", "MPA1T", "MPGS", "MPC1S", "MPC2S"):
             currents[name] = self.copy("MPPB", currents["MNPB"], pb_vds, name, BIAS_VDS_V)
         currents["MPPB"] = currents["MNPB"]
-        pbc_vds = self.tables.diode(self.side("MPCB"), currents["MNCB"]).vgs
-        for name in ("MPC1S", "MPC2S"):
-            currents[name] = self.copy("MPCB", currents["MNCB"], pbc_vds, name, BIAS_VDS_V)
-        currents["MPCB"] = currents["MNCB"]
         currents["MPX"] = currents["MPKA"] = currents["MPXS"] / 2
         return currents
 
@@ -592,8 +588,9 @@ class Stage:
         # replica's; the difference moves the drains of MPCM, MNCR and MNKC off VX.
         starve = currents["MPC1S"]
         into_vx = currents["MPX"] + currents["MPZS"] + currents["MPGS"]
-        trip_ratio = quadrature([self.mirror("MNX", into_vx, vx, "MNC1", starve, vx),
-                                 *self.starve_sources(currents, vx)])
+        trip_ratio = math.hypot(self.mirror("MNX", into_vx, vx, "MNC1", starve, vx),
+                                self.mirror("MPXS", currents["MPXS"], BIAS_VDS_V, "MPC1S", starve,
+                                            BIAS_VDS_V))
         trip = trip_ratio / self.tables.side_point(self.side("MNC1"), starve, vx).gm_id
         drains = sum(self.tables.side_point(self.side(name), current, vds).gds
                      * self.side(name).units
@@ -604,19 +601,6 @@ class Stage:
         return {"leg": leg / self.c, "keepalive": keepalive / self.c,
                 "reference": reference / self.c, "trip": trip * drains / self.c}
 
-    def starve_sources(self, currents: dict[str, float], vx: float) -> list[float]:
-        """The chain from the replica source MPXS to the first inverter's source MPC1S.
-
-        MPXS copies MPPB and MPC1S copies MPCB, and both diodes take their current from G3, so
-        the two sources meet through three pairs.
-        """
-        pb_vds = self.tables.diode(self.side("MPPB"), currents["MPPB"]).vgs
-        pbc_vds = self.tables.diode(self.side("MPCB"), currents["MPCB"]).vgs
-        return [self.mirror("MPPB", currents["MPPB"], pb_vds, "MPXS", currents["MPXS"], BIAS_VDS_V),
-                self.mirror("MNPB", currents["MNPB"], vx, "MNCB", currents["MNCB"], BIAS_VDS_V),
-                self.mirror("MPCB", currents["MPCB"], pbc_vds, "MPC1S", currents["MPC1S"],
-                            BIAS_VDS_V)]
-
     # Supply
 
     def supply_branches(self, iin: float) -> dict[str, float]:
@@ -626,7 +610,6 @@ class Stage:
                     "comparator copy MPCM": currents["MPCM"], "A1 tail": currents["MPA1T"],
                     "A2 load legs": currents["MNA2T"], "A3 load legs": currents["MNA3T"],
                     "pMOS bias diode MPPB": currents["MPPB"],
-                    "comparator bias diode MPCB": currents["MPCB"],
                     "replica and keep-alive source MPXS": currents["MPXS"],
                     "dump follower bias MPGS": currents["MPGS"],
                     "comparator first inverter MPC1S": currents["MPC1S"],

@@ -154,8 +154,8 @@ class _Builder:
         self.circuit = circuit
 
     def add(self, name: str, kind: str, d: str, g: str, s: str, size: Size, group: str,
-            units: int = 1, body: str = "") -> None:
-        body = body or ("VSS" if kind == "nmos" else "VDD")
+            units: int = 1) -> None:
+        body = "VSS" if kind == "nmos" else "VDD"
         for unit in range(1, units + 1):
             base = f"{name}_{unit}" if units > 1 else name
             top = d
@@ -293,32 +293,19 @@ def stage_circuit(sizing: dict) -> Circuit:
     build.add("MPGS", "pmos", "VG", "PB", "VDD", starve, "replica")
     build.add("MNGB", "nmos", "VG", "VG", "VX", _size(sizing, "dump.bias", "nmos"), "replica")
 
-    # The comparator's starve sources hang on their own diode PBC, because on PB each D edge
-    # moved VX and G2 by more than the comparator's signal.
-    build.add("MNCB", "nmos", "PBC", "G3", "VSS", _size(sizing, "comparator.bias_copy", "nmos"),
-              "comparator")
-    build.add("MPCB", "pmos", "PBC", "PBC", "VDD", _size(sizing, "comparator.bias_diode", "pmos"),
-              "comparator")
-
     # Traeff comparator
-    build.add("MPC1S", "pmos", "C1S", "PBC", "VDD", starve, "comparator")
+    build.add("MPC1S", "pmos", "C1S", "PB", "VDD", starve, "comparator")
     build.add("MPC1", "pmos", "X1", "CMP", "C1S", inv_p, "comparator")
     build.add("MNC1", "nmos", "X1", "CMP", "VSS", inv_n, "comparator")
     build.add("MNCF", "nmos", "VDD", "X1", "CMP", _size(sizing, "comparator.follower_n", "nmos"),
               "comparator")
-
-    # MPCF sits in a well of its own on CMP. With its well on VDD its threshold left CMP up to
-    # 0.5 V above the trip point, a dead band that only c (2 IIN - IREF) could cross.
     build.add("MPCF", "pmos", "VSS", "X1", "CMP", _size(sizing, "comparator.follower_p", "pmos"),
-              "comparator", body="CMP")
-    build.add("MPC2S", "pmos", "C2S", "PBC", "VDD", _size(sizing, "comparator.second_source", "pmos"),
+              "comparator")
+    build.add("MPC2S", "pmos", "C2S", "PB", "VDD", _size(sizing, "comparator.second_source", "pmos"),
               "comparator")
     build.add("MPC2", "pmos", "X2", "X1", "C2S", _size(sizing, "comparator.output_p", "pmos"),
               "comparator")
-
-    # MNC2 is weak so that the second inverter trips between the two levels at which the
-    # followers hold X1, about a threshold below and above CMP.
-    build.add("MNC2", "nmos", "X2", "X1", "VSS", _size(sizing, "comparator.second_n", "nmos"),
+    build.add("MNC2", "nmos", "X2", "X1", "VSS", _size(sizing, "comparator.output_n", "nmos"),
               "comparator")
 
     # DB and D come from unstarved inverters, because 0.25 uA charged D's wiring and load for 1.5 us.

@@ -18,7 +18,7 @@ SCALES = (Fraction(1), Fraction(1, 2), Fraction(1, 4), Fraction(1, 8))
 # Bias copies as shares of IREF. MPPB and MPXS carry twice the keep-alive.
 BIAS_SHARES = {"A1 tail": Fraction(1, 8), "A2 tail": Fraction(1, 16), "A3 tail": Fraction(1, 16),
                "MPPB": 2 * KEEPALIVE, "MPXS": 2 * KEEPALIVE, "MPGS": Fraction(1, 16),
-               "MPCB": Fraction(1, 32), "MPC1S": Fraction(1, 16)}
+               "MPC1S": Fraction(1, 16)}
 STARVE_SHARE = Fraction(1, 16)
 SECOND_INVERTER_SHARE = Fraction(3, 16)
 # MPZS carries this share of MPTA's current into the nulling-resistor diode.
@@ -59,9 +59,6 @@ EXTRACT_VGS_V = 1.65
 # Start-up paths conduct only before the bias starts, which no equation or table sizes, so they
 # keep the hand sizing's shapes.
 STARTUP_SHAPES = {"startup": {"w": 0.5, "l": 2.0}, "bias.startup": {"w": 0.5, "l": 10.0}}
-# MNC2 sets where the second inverter trips, which no equation here sizes, so it keeps the hand
-# sizing's shape.
-SECOND_N_SHAPE = {"w": 0.5, "l": 4.0}
 
 # A group that misses its share is lengthened by its shortfall this many times at most.
 ROUNDS = 4
@@ -251,8 +248,7 @@ def provisional(top: Topology) -> dict:
         "comparator": {"inverter_p": dict(small), "inverter_n": dict(unit),
                        "follower_n": dict(small), "follower_p": dict(small),
                        "output_p": dict(small), "output_n": dict(small),
-                       "second_source": dict(unit), "bias_copy": dict(unit),
-                       "bias_diode": dict(unit), "second_n": dict(SECOND_N_SHAPE)},
+                       "second_source": dict(unit)},
     }
 
 
@@ -302,10 +298,6 @@ class Deriver:
         self.set("unit.pmos_output", dict(unit_p), "unit.pmos, so MPOU copies MPTA by count")
         self.set("bias.reference_n", scaled(unit_n, float(2 * top.keepalive * top.input_units), "nmos"),
                  "unit.nmos at twice the keep-alive, so MNPB matches MNKO")
-        # MNCB follows unit.nmos until copies() sizes it on G3. A 1 x 10 um MNCB on the G3 of a
-        # long unit drives MPCB beyond the tables, and the fixed bias then has no solution.
-        self.sizing["comparator"]["bias_copy"] = scaled(
-            unit_n, float(BIAS_SHARES["MPCB"] * top.input_units), "nmos")
         # MNKC is this many removal units in series, so a removal unit of 1/series of unit.nmos's
         # length and width keeps its W/L.
         series = max(1, round(1 / float(2 * top.c * top.keepalive * top.input_units)))
@@ -316,9 +308,6 @@ class Deriver:
         bias_p = shapes["MPPB"]
         reference_p = shape(bias_p.width * keep, bias_p.l * keep, "pmos")
         self.set("bias.reference_p", reference_p, "the keep-alive chain's ask for MPPB")
-        self.set("comparator.bias_diode",
-                 scaled(reference_p, float(BIAS_SHARES["MPCB"] / BIAS_SHARES["MPPB"]), "pmos"),
-                 "bias.reference_p at a quarter of its W/L, so MPCB runs at MPPB's density")
         self.set("replica.source", dict(reference_p), "bias.reference_p, so MPXS carries 2 Ika")
         twin = shapes["MPX"]
         self.set("comparator.inverter_p", shape(twin.width * keep, twin.l * keep, "pmos"),
@@ -331,17 +320,13 @@ class Deriver:
         tables = self.tables
         lines = {"G3": ("nmos", tables.side_point(stage.side("MNRF"), stage.iref, vx).vgs),
                  "PB": ("pmos", tables.diode(stage.side("MPPB"), float(2 * top.keepalive) * stage.iref).vgs),
-                 "PBC": ("pmos", tables.diode(stage.side("MPCB"),
-                                              float(BIAS_SHARES["MPCB"]) * stage.iref).vgs),
                  "G2": ("pmos", tables.side_point(stage.side("MPTA"), stage.point_current("MPTA", 0.0),
                                                   stage.matched_vds("pmos", vx)).vgs)}
         wanted = {"opamp_A2.tail": ("G3", BIAS_SHARES["A2 tail"] * stage.iref),
                   "opamp_A3.tail": ("G3", BIAS_SHARES["A3 tail"] * stage.iref),
-                  "comparator.bias_copy": ("G3", BIAS_SHARES["MPCB"] * stage.iref),
                   "opamp_A1.tail": ("PB", BIAS_SHARES["A1 tail"] * stage.iref),
-                  # MPGS on PB shares this shape with MPC1S on PBC, both diodes at one density.
-                  "bias.starve": ("PBC", STARVE_SHARE * stage.iref),
-                  "comparator.second_source": ("PBC", SECOND_INVERTER_SHARE * stage.iref),
+                  "bias.starve": ("PB", STARVE_SHARE * stage.iref),
+                  "comparator.second_source": ("PB", SECOND_INVERTER_SHARE * stage.iref),
                   "nulling_bias.copy": ("G2", NULLING_SHARE * stage.point_current("MPTA", 0.0))}
         for key, (line, current) in wanted.items():
             kind, vgs = lines[line]
@@ -413,8 +398,6 @@ class Deriver:
             follower = "follower_n" if kind == "nmos" else "follower_p"
             self.set(f"comparator.{follower}", dict(entry),
                      f"comparator.{key}, as the thesis's Table 2.5 gives followers and inverters")
-        self.set("comparator.second_n", dict(SECOND_N_SHAPE),
-                 "the second inverter trips between the followers' two levels of X1")
 
     # Op-amps
 

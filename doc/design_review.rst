@@ -232,10 +232,10 @@ Findings of the stage as built
      - The binding rows startup and startup_error, tests/test_benches.py with tests/faults/startup_device_removed.patch, and the listed expected failure test_startup_without_the_startup_device_stays_dead_from_other_states.
    * - R12
      - D went wrong and toggled after steps ending near the threshold
-     - Stepping from 1.5 to 1.9921875 uA, D ended toggling at tt and ss_hot (hold bench, schematic of a8f0267).
+     - Stepping from 1.5 to 1.9921875 uA, D ended wrong at every corner after extraction (hold bench).
      - high
-     - MPCF's well on CMP, comparator starve sources on diode MPCB.
-     - Row decision_hold.
+     - None yet. Three attempts failed (16dab7a, 5310ae4).
+     - Pending row decision_hold.
 
 Review of the coupled trade
 ---------------------------

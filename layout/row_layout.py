@@ -47,7 +47,6 @@ CHANNEL_GAP = 600
 GUARD_ROOM = 3000
 RING_ROOM = 2000
 SPINE_ROOM = 300
-# The wells of two pmos regions, which may lie on different nets, end 2.82 um apart, past NW.b1 (1.8 um).
 REGION_GAP = 2500
 WELL_OVER_TAP = 240
 EDGE_MARGIN = 1000
@@ -271,11 +270,9 @@ class Region:
     kind: str
     net: str
     rows: list[Row]
-    labelled: bool = True
     bottom: int = 0
     top: int = 0
     strips: list[int] = field(default_factory=list)
-    ring_right: int = 0
 
     @property
     def tap(self) -> Tap:
@@ -291,7 +288,7 @@ class Region:
 
     @property
     def pin(self) -> tuple[int, int]:
-        """The rail that reaches the left edge and carries a labelled net's pin, the middle one."""
+        """The rail that reaches the left edge and carries the net's pin, the middle one."""
         return self.rail(self.strips[len(self.strips) // 2])
 
 
@@ -300,8 +297,9 @@ class Plan:
     regions: list[Region]
     spines: dict[str, int]
     edges: dict[str, tuple[str, Row]]
-    trunk_left: int
     ring_left: int
+    ring_right: int
+    trunks: tuple[tuple[int, int], tuple[int, int]]
     rows_left: int = 0
     capacitors: list[Capacitor] = field(default_factory=list)
     width: int = 0
@@ -314,10 +312,6 @@ class Plan:
     @property
     def rails(self) -> dict[str, Region]:
         return {region.net: region for region in self.regions}
-
-    def trunks(self, region: Region) -> tuple[tuple[int, int], tuple[int, int]]:
-        right = region.ring_right + self.ring_left - self.trunk_left
-        return (self.trunk_left, self.trunk_left + TRUNK_WIDTH), (right - TRUNK_WIDTH, right)
 
 
 # Device cells
@@ -458,27 +452,17 @@ def _regions(circuit, cells, length: int, dummies) -> list[Region]:
         devices = [device for device in circuit.devices if device.kind == kind]
         if not devices:
             continue
-
-        # a region for each body, labelled nets first
-        bodies = sorted({device.b for device in devices}, key=lambda body: (body not in labelled, body))
-        if len(bodies) > 1 and not TAPS[kind].well:
-            raise LayoutError(f"{kind} bodies are on {', '.join(bodies)}, but without a well of their own "
-                              "they all sit in the substrate")
-        for body in bodies:
-            if body not in uses and body not in labelled:
-                raise LayoutError(f"{kind} body {body} meets no terminal and no pin, so its well would float")
-            groups: dict[str, list[Part]] = {}
-            for device in devices:
-                if device.b == body:
-                    groups.setdefault(device.group, []).append(Part(device, *cells[device.name]))
-            chunks = []
-            for group, parts in groups.items():
-                room = max(part.footprint.activ.width() for part in parts) + DEVICE_GAP if dummies(group) else 0
-                chunks += _chunks(parts, room, length, uses, labelled)
-            regions.append(Region(kind, body, _rows(kind, body, chunks, length), body in labelled))
-    nets = [region.net for region in regions]
-    if len(set(nets)) != len(nets):
-        raise LayoutError(f"two rings would carry one net ({', '.join(nets)}), and a plan finds its rails by net")
+        bodies = sorted({device.b for device in devices})
+        if len(bodies) != 1:
+            raise LayoutError(f"{kind} bodies are on {', '.join(bodies)}; one ring takes one net")
+        groups: dict[str, list[Part]] = {}
+        for device in devices:
+            groups.setdefault(device.group, []).append(Part(device, *cells[device.name]))
+        chunks = []
+        for group, parts in groups.items():
+            room = max(part.footprint.activ.width() for part in parts) + DEVICE_GAP if dummies(group) else 0
+            chunks += _chunks(parts, room, length, uses, labelled)
+        regions.append(Region(kind, bodies[0], _rows(kind, bodies[0], chunks, length)))
     return regions
 
 
@@ -600,17 +584,15 @@ def plan(circuit, cells, length: int, sides: dict[str, str], dummies, capacitors
         for chunk in row.chunks:
             chunk.place(x)
             x += chunk.width() + GUARD_ROOM
-    widest = max(row.length() for row in rows)
-    for region in regions:
-        # A ring on an unlabelled net spans its own rows only, so that its well adds little capacitance to the net.
-        length = widest if region.labelled else max(row.length() for row in region.rows)
-        region.ring_right = rows_left + length + RING_ROOM + thickest
-    width = max(region.ring_right for region in regions) + ring_left - trunk_left + EDGE_MARGIN
+    ring_right = rows_left + max(row.length() for row in rows) + RING_ROOM + thickest
+    trunk_right = ring_right + (TRUNK_WIDTH - thickest) // 2
+    trunks = ((trunk_left, trunk_left + TRUNK_WIDTH), (trunk_right - TRUNK_WIDTH, trunk_right))
+    width = trunk_right + EDGE_MARGIN
     for capacitor in capacitors:
         capacitor.x = rows_left + capacitor.offset
         width = max(width, capacitor.x + capacitor.plates.width + EDGE_MARGIN)
 
-    result = Plan(regions, spines, {}, trunk_left, ring_left, rows_left, list(capacitors), width=width)
+    result = Plan(regions, spines, {}, ring_left, ring_right, trunks, rows_left, list(capacitors), width=width)
     _route(result, circuit, sides)
     _stack(result)
     return result
@@ -891,7 +873,7 @@ def _draw_row(canvas: Canvas, row: Row) -> None:
 
 def _draw_ring(canvas: Canvas, plan: Plan, region: Region) -> None:
     tap = region.tap
-    left, right = plan.ring_left, region.ring_right
+    left, right = plan.ring_left, plan.ring_right
     strips = [row.strip_y for row in region.rows] + [region.top - tap.width]
 
     # Cover each piece with Metal1 edge to edge, because the piece's own Metal1 stops short of its ends.
@@ -923,27 +905,25 @@ def _spread(fixed: list[int], left: int, right: int) -> list[int]:
 
 def _draw_rails(canvas: Canvas, plan: Plan, region: Region) -> None:
     """A Metal2 and Metal3 rail over each tap strip, joined to the strip at every strap and every few um,
-    and to the Metal2 trunks over the ring's sides. Its middle rail reaches the left edge, as the pin of a
-    labelled net and otherwise for the net's spine."""
+    and to the Metal2 trunks over the ring's sides. Its middle rail reaches the left edge as the pin."""
     tap = region.tap
-    trunks = plan.trunks(region)
-    (outer, _), (_, far) = trunks
-    left, right = plan.ring_left, region.ring_right
+    (outer, _), (_, far) = plan.trunks
+    left, right = plan.ring_left, plan.ring_right
     lowest, highest = region.rail(region.strips[0])[0], region.rail(region.strips[-1])[1]
-    for trunk_left, trunk_right in trunks:
+    for trunk_left, trunk_right in plan.trunks:
         canvas.box(METAL2, trunk_left, lowest, trunk_right, highest)
 
     straps = [[part.x + part.footprint.stubs[name] for part in row.parts for name in part.straps(row.rail)]
               for row in region.rows] + [[]]
     ends = (left + tap.width // 2, right - tap.width // 2)
-    inner = (trunks[0][1] + RAIL_VIA_SPACE, trunks[1][0] - RAIL_VIA_SPACE)
+    inner = (plan.trunks[0][1] + RAIL_VIA_SPACE, plan.trunks[1][0] - RAIL_VIA_SPACE)
     for strip, fixed in zip(region.strips, straps):
         bottom, top = region.rail(strip)
         canvas.box(METAL2, outer, bottom, far, top)
         canvas.box(METAL3, outer, bottom, far, top)
         for x in _spread(fixed, *inner):
             canvas.via("Metal1", "Metal3", x, strip + tap.width // 2, RAIL_CUTS)
-        for x, (trunk_left, trunk_right) in zip(ends, trunks):
+        for x, (trunk_left, trunk_right) in zip(ends, plan.trunks):
             canvas.via("Metal1", "Metal2", x, strip + tap.width // 2, RAIL_CUTS)
             canvas.via("Metal2", "Metal3", (trunk_left + trunk_right) // 2, (bottom + top) // 2, TRUNK_CUTS)
 
@@ -954,8 +934,7 @@ def _draw_rails(canvas: Canvas, plan: Plan, region: Region) -> None:
 
     bottom, top = region.pin
     canvas.box(METAL3, EDGE_INSET, bottom, outer, top)
-    if region.labelled:
-        canvas.label(region.net, EDGE_INSET, bottom, EDGE_INSET + PIN_LENGTH, top)
+    canvas.label(region.net, EDGE_INSET, bottom, EDGE_INSET + PIN_LENGTH, top)
 
 
 def _draw_capacitor(canvas: Canvas, plan: Plan, capacitor: Capacitor) -> None:

@@ -186,11 +186,10 @@ def test_keepalive_term_by_hand(flat):
 
 
 def test_dc_supply_at_full_scale_by_hand(flat):
-    # Every copy carries its W/L share: signal (2 + a + 2c) (IIN + Ika), bias legs of IREF/8,
-    # IREF/16 and IREF/32, and MPZS a tenth of MPTA. The IREF/32 leg is MNCB into the comparator's
-    # diode MPCB, which the 13.23 uA of the sizing notes predates.
+    # Every copy carries its W/L share: signal (2 + a + 2c) (IIN + Ika), bias legs of IREF/8 and
+    # IREF/16, and MPZS a tenth of MPTA. The sizing notes list 13.23 uA.
     signal = 2.5 * 4.25
-    bias = 0.5 + 0.25 + 0.25 + 0.5 + 0.5 + 0.25 + 0.25 + 0.125
+    bias = 0.5 + 0.25 + 0.25 + 0.5 + 0.5 + 0.25 + 0.25
     assert flat.supply(4e-6) * 1e6 == pytest.approx(signal + bias + 0.25 * 4.25 / 10, rel=1e-6)
 
 
@@ -200,32 +199,6 @@ def test_dc_supply_with_d_low_adds_the_dump_and_the_second_inverter(flat):
     # MPC2S is three starve sources wide
     assert branches["comparator second inverter MPC2S"] == pytest.approx(0.75e-6, rel=1e-6)
     assert "dump follower MNDF" not in flat.supply_branches(3e-6)
-
-
-def test_comparator_sources_follow_their_own_diode(sizing):
-    sizing["comparator"]["bias_diode"]["w"] = 1.0
-    branches = budget.stage_at(sizing, "tt", source=Flat()).supply_branches(1e-6)
-    assert branches["comparator bias diode MPCB"] == pytest.approx(0.125e-6, rel=1e-6)
-    assert branches["comparator first inverter MPC1S"] == pytest.approx(0.125e-6, rel=1e-6)
-    assert branches["comparator second inverter MPC2S"] == pytest.approx(0.375e-6, rel=1e-6)
-    assert branches["dump follower bias MPGS"] == pytest.approx(0.25e-6, rel=1e-6)
-
-
-def test_comparator_sources_do_not_follow_the_pmos_bias_diode(sizing):
-    sizing["bias"]["reference_p"]["w"] = 4.0
-    branches = budget.stage_at(sizing, "tt", source=Flat()).supply_branches(1e-6)
-    assert branches["dump follower bias MPGS"] == pytest.approx(0.125e-6, rel=1e-6)
-    assert branches["comparator first inverter MPC1S"] == pytest.approx(0.25e-6, rel=1e-6)
-
-
-def test_trip_sources_meet_through_both_diodes_by_hand(flat):
-    # MPPB and MPXS are 2 x 20 um, MNPB 1 x 10 and MNCB 1 x 40, MPCB 0.5 x 20 and MPC1S 1 x 20.
-    bias_p = unit_sigma(10.0, 4.5e-3, 4e-3, 40.0)
-    chain = [math.sqrt(2) * bias_p,
-             math.hypot(unit_sigma(10.0, 7e-3, 5e-3, 10.0), unit_sigma(10.0, 7e-3, 5e-3, 40.0)),
-             math.hypot(unit_sigma(10.0, 4.5e-3, 4e-3, 10.0), unit_sigma(10.0, 4.5e-3, 4e-3, 20.0))]
-    bias = flat.bias(IREF / 2)
-    assert flat.starve_sources(bias.currents, bias.vx) == pytest.approx(chain, rel=1e-6)
 
 
 def test_converting_supply_against_dc_plus_c_dv_f(flat):

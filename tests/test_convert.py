@@ -257,10 +257,5 @@ def test_schematic_agrees_with_its_hand_figure(schematic):
 
 
 @pytest.mark.sim
-@pytest.mark.xfail(strict=True, reason="C dV f is 0.50 times the convert bench's excess over the mean "
-                   "of the DC points at tt on the schematic with the comparator's own bias diode "
-                   "MPCB and the weak MNC2 (0.218 against 0.441 uA), 0.62 on the schematic of "
-                   "a8f0267. Above their DC means MPC2S draws 0.022 uA, MPC3 0.014 uA and the eight "
-                   "MPOU units 0.020 uA more than there, and the hand figure holds none of it")
 def test_schematic_charge_term_within_a_factor_of_two_of_the_excess(schematic):
     assert 0.5 < schematic.gate / schematic.excess < 2

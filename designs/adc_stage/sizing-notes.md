@@ -15,7 +15,7 @@ The cost is supply. The signal terms are 4a + 8 + 8c uA at full scale, 10 uA at 
 
 The input and turnaround mirrors are active (A1 and A2), and A3 holds the IREF input at VX. Each op-amp with its mirror device is a two-stage amplifier in unity feedback, so each loop has a Miller capacitor from the mirror gate to its drain, with a triode nMOS in series as the nulling resistor. Without them both loops oscillated, because the gate line and the drain node are two integrators. The A2 resistor has to exceed 1/gm of the turnaround device at its smallest current, or the right-half-plane zero falls below the loop's crossover and A2 rings at ff_cold.
 
-The comparator compares a pMOS copy of 2c IIN from the turnaround line with an nMOS copy of c IREF from the reference line. Both copies have matched partners whose drains sit at VX, so the threshold has no systematic drain-voltage error. The keep-alive part of the reference side, MNKC, is eight stacked units of 0.97 um, because eight stacked 1 um units carried 3.1 % more than an eighth of a unit and put the threshold 5.3 to 10.8 nA above IREF/2 (runs/adc_stage_decision.md). The follower MPCF sits in an n-well of its own on CMP. With its well on VDD the body effect raised its threshold so far that after any positive current CMP stayed well above the first inverter's trip point, in a dead band that only c (2 IIN - IREF) could cross, and a step that ended just below the threshold left D wrong. Without the body effect the followers hold CMP at the trip point for either sign of the current, and X1 rests about one threshold below or above CMP. The second inverter is starved, because X1 rests between the rails. Its nMOS MNC2 is weak, 0.5 x 4 um, so that it trips between those two levels of X1. Its source MPC2S is three starve sources wide, so that it lifts X2 through the wiring of the extracted stage quickly, and two unstarved inverters after it drive DB and D. The starve sources MPC1S and MPC2S copy a diode of their own, MPCB, which MNCB feeds with IREF/32 from G3. On PB, the line of the A1 tail and of the replica that sets VX, the drain swing of MPC2S at each D edge moved VX and G2 by more than the comparator's signal, and the stage toggled.
+The comparator compares a pMOS copy of 2c IIN from the turnaround line with an nMOS copy of c IREF from the reference line. Both copies have matched partners whose drains sit at VX, so the threshold has no systematic drain-voltage error. The keep-alive part of the reference side, MNKC, is eight stacked units of 0.97 um, because eight stacked 1 um units carried 3.1 % more than an eighth of a unit and put the threshold 5.3 to 10.8 nA above IREF/2 (runs/adc_stage_decision.md). The second inverter is starved, because X1 rests between the rails while D is low. Its source MPC2S is three starve sources wide, so that it lifts X2 through the wiring of the extracted stage quickly, and two unstarved inverters after it drive DB and D.
 
 The dump node is held at VX by an nMOS follower whose bias diode is stacked on VX. A first version dumped into a pMOS diode at 2.2 V. The subtraction drain then swung by 1.3 V at every decision and kicked the reference gate line through the Cgd of eight units, which moved the comparator's reference copy by tens of nA against a 2 nA signal, and D chattered for several microseconds.
 
@@ -40,7 +40,7 @@ The keep-alive adds about 3.5 Ika of VDD current (MPXS, the output copy of 2 Ika
 
 ## Supply budget
 
-Branch currents at IIN = IREF from an operating point of the schematic of 67edd76 at tt, with a 0 V source in each device's supply lead. The comparator's bias diode MPCB came later, and its row, the MPC1S row and the sums are from the same operating point of the schematic of 16dab7a. Each branch is an IREF copy, so ff_cold differs by less than 0.01 uA. The residue bench measured at most 13.24 uA, and 14.56 uA at IREF = 4.4 uA, after extraction (signoff run of 67edd76).
+Branch currents at IIN = IREF from an operating point of the schematic of 67edd76 at tt, with a 0 V source in each device's supply lead. Each branch is an IREF copy, so ff_cold differs by less than 0.01 uA. The residue bench measured at most 13.24 uA, and 14.56 uA at IREF = 4.4 uA, after extraction (signoff run of 67edd76).
 
 | branch | IREF = 4 uA (uA) | IREF = 4.4 uA (uA) |
 |---|---|---|
@@ -53,12 +53,11 @@ Branch currents at IIN = IREF from an operating point of the schematic of 67edd7
 | pMOS bias diode MPPB | 0.50 | 0.55 |
 | replica and keep-alive source MPXS | 0.50 | 0.55 |
 | dump follower bias MPGS | 0.26 | 0.29 |
-| comparator first inverter MPC1S | 0.24 | 0.26 |
-| comparator bias diode MPCB | 0.13 | 0.14 |
+| comparator first inverter MPC1S | 0.26 | 0.29 |
 | nulling-resistor bias MPZS | 0.13 | 0.14 |
-| sum | 13.34 | 14.68 |
+| sum | 13.23 | 14.56 |
 
-With D low the dump follower MNDF carries the 4 uA of the subtraction copy from VDD instead of the output, and the second inverter draws its 0.68 uA (0.74 uA at IREF = 4.4 uA, at IIN = 1 uA on the schematic of 16dab7a at tt). The output leg then carries at most 2 (IREF/2 + Ika), so the worst point stays at IIN = IREF with D high. The margin to the 15 uA rows is 1.8 uA at 4 uA and 0.44 uA at 4.4 uA.
+With D low the dump follower MNDF carries the 4 uA of the subtraction copy from VDD instead of the output, and the second inverter draws its 0.75 uA. The output leg then carries at most 2 (IREF/2 + Ika), so the worst point stays at IIN = IREF with D high. The margin to the 15 uA rows is 1.8 uA at 4 uA and 0.44 uA at 4.4 uA.
 
 ## Compensation
 
