@@ -263,6 +263,10 @@ class StepDecision:
     threshold: float
     high: bool
 
+    def crossings(self) -> list[float]:
+        """Crossings of VDD/2 by D within the window."""
+        return crossings(*window(self.time, self.d, self.begin, self.end), self.threshold)
+
 
 def step_decision(table: dict[str, list[float]], source: str, length: float) -> StepDecision:
     time, begin, end = after_step(table, source, length)
@@ -276,17 +280,14 @@ def step_decision(table: dict[str, list[float]], source: str, length: float) -> 
 def decision_time(table: dict[str, list[float]], source: str) -> float:
     """Last crossing of VDD/2 by D within the window after the step, in seconds from the step."""
     step = step_decision(table, source, DECIDE_WINDOW_S)
-    time, d, begin, end, threshold, high = step.time, step.d, step.begin, step.end, step.threshold, step.high
-
-    final = value_at(time, d, end)
-    if (final > threshold) != high:
-        raise FigureError(f"{source}: D ends {'low' if high else 'high'} at {final:.4g} V, "
-                          f"the ideal bit is {int(high)}")
-    window_time, window_d = window(time, d, begin, end)
-    found = crossings(window_time, window_d, threshold)
+    final = value_at(step.time, step.d, step.end)
+    if (final > step.threshold) != step.high:
+        raise FigureError(f"{source}: D ends {'low' if step.high else 'high'} at {final:.4g} V, "
+                          f"the ideal bit is {int(step.high)}")
+    found = step.crossings()
     if not found:
         raise FigureError(f"{source}: D does not cross VDD/2 after the step")
-    return found[-1] - begin
+    return found[-1] - step.begin
 
 
 def decide_from_folder(folder: str | Path) -> dict[str, float]:
@@ -304,13 +305,10 @@ def held_decision(table: dict[str, list[float]], source: str) -> tuple[bool, flo
     """Whether D lies on the wrong side of VDD/2 in the judged span at the end of the window, and
     its last crossing of VDD/2 within the window in seconds from the step, 0 without one."""
     step = step_decision(table, source, HOLD_WINDOW_S)
-    time, d, begin, end, threshold, high = step.time, step.d, step.begin, step.end, step.threshold, step.high
-
-    _, judged = window(time, d, end - HOLD_JUDGED_S, end)
-    wrong = any((value > threshold) != high for value in judged)
-    window_time, window_d = window(time, d, begin, end)
-    found = crossings(window_time, window_d, threshold)
-    return wrong, found[-1] - begin if found else 0.0
+    _, judged = window(step.time, step.d, step.end - HOLD_JUDGED_S, step.end)
+    wrong = any((value > step.threshold) != step.high for value in judged)
+    found = step.crossings()
+    return wrong, found[-1] - step.begin if found else 0.0
 
 
 def hold_from_folder(folder: str | Path) -> dict[str, float]:
