@@ -367,17 +367,17 @@ def test_largest_magnitude_of_nothing_fails():
 STEP_AT = 100e-9
 
 
-def decide_rows(final_iin, d_of_time, start_iin, stop=3.2e-6, step=5e-9):
+def decide_rows(final_iin, d_of_time, start_iin, stop=3.2e-6, step=5e-9, step_at=STEP_AT):
     rows = []
     count = int(round(stop / step))
     for index in range(count + 1):
         time = index * step
-        if time <= STEP_AT:
+        if time <= step_at:
             iin = start_iin
-        elif time >= STEP_AT + 10e-9:
+        elif time >= step_at + 10e-9:
             iin = final_iin
         else:
-            iin = start_iin + (final_iin - start_iin) * (time - STEP_AT) / 10e-9
+            iin = start_iin + (final_iin - start_iin) * (time - step_at) / 10e-9
         rows.append((time, iin, IREF, d_of_time(time), VDD))
     return rows
 
@@ -476,6 +476,7 @@ def test_missing_decide_file_fails(tmp_path):
 # Hold
 
 HOLD_STEP_AT = 1e-6
+HOLD_STOP = 17.1e-6
 # the first time of the judged span, 11 us after the step
 JUDGED_FROM = HOLD_STEP_AT + figures.HOLD_WINDOW_S - figures.HOLD_JUDGED_S
 HOLD_INPUTS = {
@@ -494,24 +495,14 @@ def held(high, wrong_spans=()):
     return level
 
 
-def hold_rows(start_iin, final_iin, d_of_time, stop=17.1e-6, step=5e-9):
-    rows = []
-    for index in range(int(round(stop / step)) + 1):
-        time = index * step
-        fraction = min(max((time - HOLD_STEP_AT) / 10e-9, 0.0), 1.0)
-        iin = start_iin + (final_iin - start_iin) * fraction
-        rows.append((time, iin, IREF, d_of_time(time), VDD))
-    return rows
-
-
 def hold_table(rows) -> dict[str, list[float]]:
     return {name.lower(): list(values) for name, values in zip(DECIDE_COLUMNS, zip(*rows))}
 
 
-def held_decision(step, wrong_spans=(), final_iin=None, stop=17.1e-6):
+def held_decision(step, wrong_spans=(), final_iin=None, stop=HOLD_STOP):
     start_iin, step_iin = HOLD_INPUTS[step]
     final_iin = step_iin if final_iin is None else final_iin
-    rows = hold_rows(start_iin, final_iin, held(2 * final_iin > IREF, wrong_spans), stop)
+    rows = decide_rows(final_iin, held(2 * final_iin > IREF, wrong_spans), start_iin, stop, step_at=HOLD_STEP_AT)
     return figures.held_decision(hold_table(rows), f"hold_{step}.txt")
 
 
@@ -519,7 +510,8 @@ def write_hold(tmp_path, wrong_spans=None):
     wrong_spans = wrong_spans or {}
     for step, (start_iin, final_iin) in HOLD_INPUTS.items():
         d = held(2 * final_iin > IREF, wrong_spans.get(step, ()))
-        write_table(tmp_path / f"hold_{step}.txt", DECIDE_COLUMNS, hold_rows(start_iin, final_iin, d))
+        write_table(tmp_path / f"hold_{step}.txt", DECIDE_COLUMNS,
+                    decide_rows(final_iin, d, start_iin, HOLD_STOP, step_at=HOLD_STEP_AT))
 
 
 def test_hold_of_right_steps(tmp_path):
