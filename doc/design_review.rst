@@ -236,6 +236,12 @@ Findings of the stage as built
      - high
      - None yet. Three attempts failed (16dab7a, 5310ae4).
      - Pending row decision_hold.
+   * - R13
+     - The power-up rows named no IREF sequence, and the settling reason named only small steps
+     - IREF switched on quickly, and full-scale settle steps after extraction
+     - medium
+     - The about lines and the pending reason now say so
+     - signoff/adc_stage.toml, signoff/pending
 
 Review of the coupled trade
 ---------------------------
